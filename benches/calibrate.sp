@@ -1,0 +1,59 @@
+mostly-null calibrate: power-up, trim search, normal mode
+
+* ==============================================================================
+* calibrate.sp   Whole buffer with the SAR in d_cosim
+* ==============================================================================
+
+.param t_release = 6u
+.param t_step    = {t_release + 8u}
+.param t_stop    = {t_release + 9u}
+.param period    = 500n
+
+* ---- supply and reference ramp ------------------------------------------------
+vsupply   vdd      0   pwl(0 0 1u {vdd})
+iref_src  vdd      iref pwl(0 0 1u 10u)
+
+* ---- inputs through 1 kOhm ----------------------------------------------------
+* vin holds 0.8 V through the search, then steps to 0.7 V and 0.9 V in normal mode
+vvin      vin_src  0   pwl(0 0 1u 0.8 {t_step} 0.8 {t_step + 1n} 0.7
++                          {t_step + 0.5u} 0.7 {t_step + 0.5u + 1n} 0.9)
+rvin      vin_src  vin 1k
+vvcm      vcm_src  0   pwl(0 0 1u 0.8)
+rvcm      vcm_src  vcm 1k
+
+* ---- clock and reset, 1 ns edges ------------------------------------------------
+vclk      clk      0   pulse(0 {vdd} {period / 2} 1n 1n {period / 2 - 1n} {period})
+vrst      rst_n    0   pwl(0 0 {t_release} 0 {t_release + 1n} {vdd})
+
+* ---- buffer -------------------------------------------------------------------
+.include ip/core.spice
+xcore     vdd 0 iref vin vcm out out
++         t0 t1 t2 t3 t4 t5 done sel_in sel_cm close_fb open_fb fire comp  core
+cload     out  0  2p
+ccomp     comp 0  5f
+
+* ---- SAR through d_cosim ------------------------------------------------------
+abits_in  [clk rst_n comp] [dclk drst_n dcomp]  to_logic
+adut      [dclk drst_n dcomp]
++         [dt5 dt4 dt3 dt2 dt1 dt0 dsel_in dsel_cm dclose_fb dopen_fb dfire ddone]  sar
+abits_out [dt5 dt4 dt3 dt2 dt1 dt0 dsel_in dsel_cm dclose_fb dopen_fb dfire ddone]
++         [t5 t4 t3 t2 t1 t0 sel_in sel_cm close_fb open_fb fire done]  to_analog
+
+.model sar       d_cosim    simulation = "$ROOT/build/sar/sar_cosim.so"
+.model to_logic  adc_bridge in_low = {vdd / 2} in_high = {vdd / 2}
++                           rise_delay = 100p fall_delay = 100p
+.model to_analog dac_bridge out_low = 0 out_high = {vdd} out_undef = {vdd / 2}
++                           t_rise = 1n t_fall = 1n
+
+.options method = gear reltol = 1e-4
+.tran 1n {t_stop}
+.save v(vdd) v(out) v(vin) v(vcm) v(xcore.vbdac) v(rst_n) v(open_fb) v(done)
++     v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vsupply)
+
+.control
+set filetype = binary
+run
+write calibrate.raw
+.endc
+
+.end

@@ -1,0 +1,90 @@
+* ==============================================================================
+* latch.spice   StrongARM comparator with SR output latch
+* ==============================================================================
+
+.subckt latch vdd vss inp inn fire comp
+
+* ---- fire buffer ----
+* minimum inverter, fire sees about 2 fF
+xfire1n  fireb  fire   vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xfire1p  fireb  fire   vdd   vdd  sg13_lv_pmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* drives the tail and four precharge gates, about 60 fF
+xfire2n  eval   fireb  vss   vss  sg13_lv_nmos w=2u   l=0.13u ng=2  as=0.68p ad=0.38p ps=5.36u pd=2.76u
+xfire2p  eval   fireb  vdd   vdd  sg13_lv_pmos w=4u   l=0.13u ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
+* ---- tail ----
+* short and wide, in triode once eval is high
+xtail    tail   eval   vss   vss  sg13_lv_nmos w=4u   l=0.13u ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
+* ---- input pair ----
+* 16 um2 each for sigma(dVT) 1.4 mV, L 1u keeps the 2 nm L spread at 0.2 %
+xin_p    mid_n  inp    tail  vss  sg13_lv_nmos w=16u  l=1u    ng=8  as=3.64p ad=3.04p ps=23.6u pd=19u
+xin_n    mid_p  inn    tail  vss  sg13_lv_nmos w=16u  l=1u    ng=8  as=3.64p ad=3.04p ps=23.6u pd=19u
+
+* ---- kickback reservoir ----
+* inp carries the 2 pF output load, but inn has only its gate and a source
+* of some kOhm. When eval rises, the channel charge of the pair then pulls
+* inn about ten times further than inp and moves the trip point by more
+* than 30 mV. inn therefore gets about 2 pF as well, so that the kick stays
+* common mode.
+xcinn    inn    vss   cap_cmim w=36u l=36u
+
+* ---- cross-coupled pair ----
+* 2 um2 each, L 0.5u for area at a small out-node load
+xlatn_n  out_n  out_p  mid_n vss  sg13_lv_nmos w=4u   l=0.5u  ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xlatn_p  out_p  out_n  mid_p vss  sg13_lv_nmos w=4u   l=0.5u  ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xlatp_n  out_n  out_p  vdd   vdd  sg13_lv_pmos w=4u   l=0.5u  ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xlatp_p  out_p  out_n  vdd   vdd  sg13_lv_pmos w=4u   l=0.5u  ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
+* ---- precharge ----
+xpre_on  out_n  eval   vdd   vdd  sg13_lv_pmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpre_op  out_p  eval   vdd   vdd  sg13_lv_pmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpre_mn  mid_n  eval   vdd   vdd  sg13_lv_pmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpre_mp  mid_p  eval   vdd   vdd  sg13_lv_pmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ---- output buffers ----
+* Near balance out_n and out_p fall together to about 0.5 V before they
+* split. The buffers are skewed low (strong NMOS, weak long PMOS) so that
+* they do not switch in that common dip, which would glitch comp. They
+* also keep the SR latch from kicking the out nodes, which shifted the
+* trip point by up to 2 mV with the previous decision.
+xbuf_nn  set    out_n  vss   vss  sg13_lv_nmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbuf_np  set    out_n  vdd   vdd  sg13_lv_pmos w=0.5u l=0.5u  ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xbuf_pn  reset  out_p  vss   vss  sg13_lv_nmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbuf_pp  reset  out_p  vdd   vdd  sg13_lv_pmos w=0.5u l=0.5u  ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ---- SR latch ----
+* NOR pair, holds while set and reset are both low in precharge
+xsr_qn1  q      reset  vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsr_qn2  q      qb     vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsr_qp1  sr_q   reset  vdd   vdd  sg13_lv_pmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsr_qp2  q      qb     sr_q  vdd  sg13_lv_pmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsr_bn1  qb     set    vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsr_bn2  qb     q      vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsr_bp1  sr_qb  set    vdd   vdd  sg13_lv_pmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsr_bp2  qb     q      sr_qb vdd  sg13_lv_pmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ---- output ----
+xout_n   comp   qb     vss   vss  sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xout_p   comp   qb     vdd   vdd  sg13_lv_pmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* dummy load on q, matching the output inverter on qb
+xdum_n   qdum   q      vss   vss  sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdum_p   qdum   q      vdd   vdd  sg13_lv_pmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ---- wire load ----
+* eval, about 20 um to the tail and four precharge gates
+cw_eval   eval   vss  2f
+* tail, strap across eight source strips of each input device
+cw_tail   tail   vss  1f
+* mid and out nodes, about 8 um each, equal on both sides
+cw_mid_n  mid_n  vss  1f
+cw_mid_p  mid_p  vss  1f
+cw_out_n  out_n  vss  1.5f
+cw_out_p  out_p  vss  1.5f
+* SR latch nets, a few um each
+cw_set    set    vss  0.5f
+cw_reset  reset  vss  0.5f
+cw_q      q      vss  1f
+cw_qb     qb     vss  1f
+
+.ends latch
