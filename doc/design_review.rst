@@ -88,7 +88,7 @@ a schematic figure from ngspice.
      - medium
      - One calibrate run at slow with mismatch is timed.
      - Run (``make review-cpu``): three calibrate runs at slow (nominal and
-       two draws) took 89.6 s of user time on one core, about 30 s each.
+       two draws) took 82.8 s of user time on one core, about 28 s each.
    * - 8
      - The settle term assumed an integration gain that falls to about 74 at
        ff, 125 C with the slow corner's Cc.

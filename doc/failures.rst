@@ -53,10 +53,40 @@ named.
    buffer the OTA holds trimp at 1.04 V at fast and 0.71 V at ss, 1.08 V,
    125 C, where the block run gives 1 nS to 5 nS, so no change was made.
 
-3. Flow
+3. Latch
+--------
+
+3.1 Kickback on the common-mode input
+   Without added capacitance, the input pair's channel charge pulled inn
+   (vcm through 1 kOhm and a closed gate, little capacitance) down by about
+   280 mV when the latch fired, while inp moved about 30 mV on the 2 pF load.
+   The trip point moved by more than 30 mV and the decision was wrong at
+   1 mV. A 2 pF cap_cmim on inn keeps the kick common mode, and the nominal
+   trip point came to -0.08 mV at tt in the block run.
+
+3.2 Trip point that follows the previous decision
+   With the NAND latch fed straight from the StrongARM outputs, the latch
+   kicked back into those nodes and the trip point moved by 1.9 mV at fast
+   with the previous decision. Inverters between the StrongARM and the SR
+   latch bring it below 1 uV.
+
+3.3 Output glitch near balance
+   Near balance both StrongARM outputs fall to about 0.5 V before they split,
+   and with plain inverters comp glitched by a full rail when a decision
+   repeated the previous one. The inverters are skewed low (NMOS 2u/0.13u,
+   PMOS 0.5u/0.5u), and comp now moves by 0.12 mV at most.
+
+3.4 Offset at fast
+   The offset sigma over eight draws is 1.94 mV at tt, 1.54 mV at slow and
+   3.17 mV at fast, against the 3.5 mV budget. Two draws dominate at fast,
+   and the cause is not found. A 32u/0.5u pair gave 2.9 mV and a longer
+   cross-coupled pair gave 3.4 mV to 6.5 mV, so the 16u/1u pair was kept.
+   The residual rows are met at fast with eight draws.
+
+4. Flow
 -------
 
-3.1 Co-simulation library name
+4.1 Co-simulation library name
    ngspice's vlnggen script names its library after the first source ending
    in .v, and with SystemVerilog sources it wrote a library called .so. The
    Makefile renames it to sar_cosim.so and fails if it is missing.
