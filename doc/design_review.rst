@@ -124,7 +124,11 @@ interval.
 The dc_gain row was missed by the first OTA and is still missed at slow with
 vin 0.9 V. The attempts are listed in the following table. Gains are from the
 OTA block run at vin 0.8 V (tt / slow / fast), the phase margin at fast, and
-the last column gives the gain at slow with vin 0.9 V.
+the last column gives the gain at slow with vin 0.9 V. The block runs drove the
+OTA and its bias alone, with ideal sources, a stand-in for the DAC's units and
+a 1.5 kOhm resistor for S_fb. Their decks are not kept in the project, and the
+final sizes were checked by openloop in the sign-off run (57.0 dB at slow,
+vin 0.9 V).
 
 .. list-table::
    :header-rows: 1

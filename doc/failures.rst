@@ -6,8 +6,10 @@ Design failures
 ===============
 
 Each entry gives what failed, the cause and the fix. Figures are schematic
-figures from ngspice block runs at the corner named, unless another run is
-named.
+figures from ngspice. Those marked as block runs come from the decks used while
+sizing each block on its own (ideal sources around it, a 1.5 kOhm resistor
+standing for S_fb), which are not kept in the project. The benches of the
+sign-off configuration and the review runs name themselves.
 
 1. Amplifier
 ------------
