@@ -37,6 +37,8 @@ xlatp_n  out_n  out_p  vdd   vdd  sg13_lv_pmos w=4u   l=0.5u  ng=2  as=1.36p ad=
 xlatp_p  out_p  out_n  vdd   vdd  sg13_lv_pmos w=4u   l=0.5u  ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * ---- precharge ----
+* 1u at minimum L resets the four nodes to vdd well inside the 250 ns
+* precharge, and adds little capacitance to the regenerating nodes
 xpre_on  out_n  eval   vdd   vdd  sg13_lv_pmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpre_op  out_p  eval   vdd   vdd  sg13_lv_pmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpre_mn  mid_n  eval   vdd   vdd  sg13_lv_pmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -54,7 +56,8 @@ xbuf_pn  reset  out_p  vss   vss  sg13_lv_nmos w=2u   l=0.13u ng=1  as=0.68p ad=
 xbuf_pp  reset  out_p  vdd   vdd  sg13_lv_pmos w=0.5u l=0.5u  ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ---- SR latch ----
-* NOR pair, holds while set and reset are both low in precharge
+* NOR pair, holds while set and reset are both low in precharge. PMOS 4x
+* NMOS because two PMOS sit in series in each gate.
 xsr_qn1  q      reset  vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsr_qn2  q      qb     vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsr_qp1  sr_q   reset  vdd   vdd  sg13_lv_pmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -65,6 +68,7 @@ xsr_bp1  sr_qb  set    vdd   vdd  sg13_lv_pmos w=2u   l=0.13u ng=1  as=0.68p ad=
 xsr_bp2  qb     q      sr_qb vdd  sg13_lv_pmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ---- output ----
+* drives the a-to-d bridge and about 5 fF of wiring
 xout_n   comp   qb     vss   vss  sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xout_p   comp   qb     vdd   vdd  sg13_lv_pmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * dummy load on q, matching the output inverter on qb
