@@ -4,12 +4,16 @@
 
 PYTHON  ?= python3
 CONFIG  := signoff/mostly_null.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SAR_SO  := build/sar/sar_cosim.so
 RTL     := rtl/sar_cosim.sv rtl/sar.sv
+DRAWN   := ota trimdac
+GDS     := $(DRAWN:%=build/layout/%.gds)
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sar netlists test demo check signoff pending review review-op review-fb-short review-cpu reset-late clean
+.PHONY: all sar layout layout-png netlists test demo check signoff pending blocks crossings review review-op review-fb-short review-cpu reset-late clean
 
-all: sar
+all: sar layout
 
 # ---- SAR for d_cosim ------------------------------------------------------------
 # vlnggen names its library after the first .v source, and the sources are .sv,
@@ -23,6 +27,22 @@ $(SAR_SO): $(RTL)
 
 sar: $(SAR_SO)
 
+# ---- layouts of the drawn blocks ----------------------------------------------------
+build/layout/%.gds: layout/%.py
+	@mkdir -p build/layout
+	$(KLAYOUT) -r $< -rd out=$@ > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
+	@test -s $@ || { cat build/layout/$*.log; echo "$< wrote no GDS"; exit 1; }
+
+layout: $(GDS)
+
+# the committed pictures beside the scripts
+layout-png:
+	@mkdir -p build/layout
+	for block in $(DRAWN); do \
+	    $(KLAYOUT) -r layout/$$block.py -rd out=build/layout/$$block.gds -rd png=layout/$$block.png \
+	        || exit 1; \
+	done
+
 # ---- generated netlists ------------------------------------------------------------
 netlists:
 	$(PYTHON) ip/trimdac_gen.py > ip/trimdac.spice
@@ -34,12 +54,28 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # ---- calibration at typical ---------------------------------------------------------
+# nominal devices only; the mismatch draws are the sign-off's
 demo: $(SAR_SO)
-	signoff sim $(CONFIG) calibrate --corner tt
+	@echo "calibrating the nominal part at tt (about 30 s)"
+	@signoff sim $(CONFIG) calibrate --corner tt --samples 0 --out build/demo > build/demo.log 2>&1 \
+	    || { cat build/demo.log; exit 1; }
+	@awk -F' = ' ' \
+	    { value[$$1] = $$2 } \
+	    function bits(code,  text, k) { text = ""; for (k = 5; k >= 0; k--) text = text int(code / 2^k) % 2; return text } \
+	    END { \
+	        if (!("residual_signed_mv" in value) || !("final_code" in value)) { print "calibrate printed no result"; exit 1 } \
+	        printf "offset before trim  %8.3f mV  (at the reset code, a quarter step of trim included)\n", value["offset_before_mv"]; \
+	        printf "final trim code     %8d     (%s)\n", value["final_code"], bits(value["final_code"]); \
+	        printf "offset after trim   %8.3f mV\n", value["residual_signed_mv"]; \
+	        printf "done rises          %8.1f clock periods after reset release\n", value["done_cycles"] }' \
+	    build/demo/spec/calibrate/tt/post.log
 
 # ---- sign-off ---------------------------------------------------------------------
-signoff: $(SAR_SO)
-	signoff run $(CONFIG)
+# every configuration, whole; the first failure does not stop the others
+signoff: $(SAR_SO) layout
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "---- signoff/pending ----"
@@ -51,7 +87,36 @@ check: test
 # ---- design review runs, outside CI -------------------------------------------------
 REVIEW := review/review.toml
 
-review: review-op review-fb-short review-cpu reset-late
+# each block's shortest bench at one corner (make blocks CORNER=slow_hot)
+CORNER        ?= tt
+BLOCK_BENCHES := ota_block compensation trimdac_block trim_step latch_block tgate_block
+
+blocks:
+	@status=0; for bench in $(BLOCK_BENCHES); do \
+	    probes=; [ $$bench = ota_block ] && probes=--schematic; \
+	    mkdir -p build/blocks/$(CORNER); \
+	    signoff sim $(REVIEW) $$bench --corner $(CORNER) $$probes --out build/blocks/$(CORNER)/$$bench \
+	        > build/blocks/$(CORNER)/$$bench.log 2>&1 || status=1; \
+	    head -n 1 build/blocks/$(CORNER)/$$bench.log; \
+	done; exit $$status
+
+# The block benches and the buffer's benches at the crossings that the ranges
+# allow, calibrate with the nominal part and two draws. Four runs at a time.
+# ota_block reads device probes, which only the schematic keeps.
+CROSS_CORNERS := slow slow_hot fast_low_hot slow_cold_bcs slow_cold_bcs_high fast_hot_wcs
+CROSS_BENCHES := $(BLOCK_BENCHES) openloop loopgain settle calibrate
+
+crossings: $(SAR_SO)
+	@mkdir -p build/crossings
+	@for corner in $(CROSS_CORNERS); do for bench in $(CROSS_BENCHES); do \
+	    echo "$$corner $$bench"; done; done | xargs -P 4 -n 2 sh -c ' \
+	    samples=0; [ "$$1" = calibrate ] && samples=2; \
+	    probes=; [ "$$1" = ota_block ] && probes=--schematic; \
+	    signoff sim $(REVIEW) "$$1" --corner "$$0" --samples $$samples $$probes \
+	        --out "build/crossings/$$0/$$1" > "build/crossings/$$0-$$1.log" 2>&1; \
+	    grep -v "^Not a sign-off" "build/crossings/$$0-$$1.log"'
+
+review: review-op review-fb-short review-cpu reset-late crossings
 
 # device regions and offset terms at slow, and the offset terms at typical
 review-op:
@@ -63,7 +128,7 @@ review-fb-short:
 	rm -rf build/review/fb_short && mkdir -p build/review/fb_short
 	git ls-files -co --exclude-standard | tar -cf - -T - | tar -xf - -C build/review/fb_short
 	sed -i 's/^xs_fb .*/vs_fb_short sense inn 0/' build/review/fb_short/ip/core.spice
-	-cd build/review/fb_short && signoff sim signoff/mostly_null.toml loopgain --corner slow --samples 0
+	-cd build/review/fb_short && $(MAKE) --no-print-directory layout && signoff sim signoff/mostly_null.toml loopgain --corner slow --samples 0
 	-signoff sim $(CONFIG) loopgain --corner slow --samples 0 --out build/review/fb_in_loop
 
 # CPU time of calibrate at slow on one core, two mismatch draws (sim takes no

@@ -6,7 +6,7 @@ import os
 
 import numpy as np
 
-from measure import RawError, read_raw, unity_gain, worst
+from measure import RawError, broken_loop_gain, read_raw, unity_gain, worst
 from measure.post import run, run_folder
 
 LEVELS = ["0.7", "0.8", "0.9"]
@@ -18,10 +18,9 @@ def main():
     for level in LEVELS:
         plot = read_raw(os.path.join(folder, f"open_{level}"))[0]
         frequency = plot.scale
-        # sense drives the inverting input, so the open-loop gain is -out/sense
-        gain = -plot["v(out)"] / plot["v(sense)"]
-        if frequency[0] > 1.0 or gain[0].real <= 0:
-            raise RawError("no positive low-frequency gain below 1 Hz")
+        if frequency[0] > 1.0:
+            raise RawError("the sweep starts above 1 Hz")
+        gain = broken_loop_gain(plot["v(out)"], plot["v(sense)"])
         dc_gain = 20 * np.log10(abs(gain[0]))
         crossover, _ = unity_gain(frequency, gain)
         tag = level.replace(".", "p")

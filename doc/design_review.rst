@@ -5,14 +5,16 @@
 Design review
 =============
 
-1. Faults
----------
+1. Faults in the plan
+---------------------
 
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. Each fault below was shown with a failing case and
 fixed in the plan, with no limit eased. A second reading of the plan added
-case 9. The table gives the state of each fault's test or run. Every figure is
-a schematic figure from ngspice.
+case 9. The table gives the state of each fault's test or run. Figures are
+schematic figures from ngspice unless a row says extracted, and a run named
+``make X`` is a target of the Makefile whose decks are in benches/ and
+review/.
 
 .. list-table::
    :header-rows: 1
@@ -32,102 +34,291 @@ a schematic figure from ngspice.
        trimn once done is high, so the final error lies within half a step.
      - To come with the model (sweep of the raw offset over 4 LSB in 0.02 LSB
        steps at fast), a calibrate draw just below a code boundary at fast,
-       and the logic bench. So far the 8 draws of calibrate at fast end within
-       0.253 mV (signoff run).
+       and the logic bench. So far every calibrate run ends within 0.31 mV,
+       a step being 0.65 mV at 125 C (``make crossings``, section 3).
    * - 2
      - Phase margin near 53 deg once C1, the mirror doublet and the S_fb pole
        are counted.
      - high
-     - Tail 24 uA, Cc 1 pF, I6 140 uA, S_fb at most 1.5 kOhm at slow,
-       target 60 deg.
-     - Run (``make review-fb-short``): loopgain at slow gives 65.2 deg with
-       S_fb in the loop and 67.3 deg with S_fb shorted (worst of vin 0.7 V to
-       0.9 V), so the switch costs 2.2 deg. Slow transistors with the fast
-       corner's passives gave 57.2 deg in the OTA block run, with a 1.5 kOhm
-       resistor for S_fb.
+     - Tail and second stage raised (62 uA and about 190 uA at tt), M6 at
+       L 0.45 um so its gate is 1.2 pF, Cc 1.45 pF, Rz 2.3/gm6, S_fb at most
+       1.5 kOhm at slow.
+     - Run (``make review-fb-short``, extracted OTA and trim DAC): loopgain
+       at slow gives 65.5 deg with S_fb in the loop and 68.1 deg with S_fb
+       shorted, so the switch costs 2.6 deg. The passive crossings give
+       57.5 deg and 56.8 deg (section 3). S_fb reads 1.13 kOhm at slow
+       (tgate_block).
    * - 3
      - A mirror at gm/ID near 7 puts the diode node near 0.35 V at slow, and
        M1 enters triode at vin 0.9 V.
      - high
-     - Mirror gm/ID of 12 or more, L near 0.5 um.
-     - Run (``make review-op``, slow): every device of the OTA, the bias and
-       the DAC's units and cascodes is saturated at vin 0.7 V and 0.9 V. The
-       least margins (VDS - VDSsat) are M1 +23 mV and M6 +80 mV at vin 0.9 V
-       and the tail +120 mV at vin 0.7 V. The DAC's knee replica sits 40 mV
-       inside triode by design. openloop at slow, vin 0.9 V gives 57.0 dB
-       (signoff run), below the 60 dB limit and listed as pending.
+     - Mirror at gm/ID 20, L 0.5 um.
+     - Run (``make review-op``, slow, and ota_block): every device of the OTA
+       and the bias is saturated at vin 0.7 V and 0.9 V. The least margins
+       (VDS - VDSsat) are M2 +36 mV and M1 +40 mV at vin 0.9 V, M6 +80 mV,
+       and the tail +91 mV at vin 0.7 V. The DC gain is still short at
+       vin 0.9 V (section 4).
    * - 4
      - The DAC gate line charges slowly, so a search that starts early sees a
        low unit current.
      - high
-     - DAC bias branch of 3 uA or more, supply and reference ramped over
-       1 us, reset released at 6 us.
+     - DAC bias branch of 3 uA or more (now 4.75 uA), supply and reference
+       ramped over 1 us, reset released at 6 us.
      - Run (``make reset-late``, tt): the nominal devices and two mismatch
-       draws end on codes 31, 30 and 32 with reset released at 6 us and at
-       20 us alike. vbdac at release differs by less than 5 uV.
+       draws end on codes 31, 31 and 32 with reset released at 6 us and at
+       20 us alike, with 81 unit gates on vbdac.
    * - 5
      - M6 leaves saturation with out at 0.9 V at 1.08 V and 125 C, which no
        locked corner shows.
      - high
-     - M6 budgeted at 1.08 V and 125 C.
-     - To come with the crossings. The OTA block run (1.5 kOhm for S_fb) gave
-       50.6 dB and 18.8 MHz at ss, 1.08 V, 125 C with vin 0.9 V, and 52.4 dB
-       at ff, 1.08 V, 125 C. Both miss the rows there, and the crossings stand
-       in the pending list.
+     - M6 budgeted at 1.08 V and 125 C. The first cut's loss of gain there
+       came from the input pair and the DAC cascodes, not from M6
+       (section 2, case 10).
+     - ota_block at ss, 1.08 V, 125 C with vin 0.9 V: M6 +24 mV, M2 +18 mV,
+       every device saturated. openloop there gives 50.6 dB, which is short of
+       the limit and listed as pending (section 4).
    * - 6
      - The offset before trim includes the reset code's net correction of a
        quarter step, so it is not the raw offset.
      - medium
      - The calibrate record states the quarter step beside the figure.
      - Run (``make review-op`` and ``make reset-late``): with nominal devices
-       calibrate reads 0.3239 mV at tt, and the DC follower reads a systematic
-       offset of 0.2035 mV plus a quarter step of 0.1205 mV, 0.3239 mV. At
-       slow the two read 0.2119 mV. Both agree to better than 1 uV.
+       at tt the DC follower reads a systematic offset of 0.0279 mV plus a
+       quarter step of 0.1284 mV, 0.1563 mV, and calibrate reads 0.1563 mV
+       before trim. At slow the two read -0.0503 mV.
    * - 7
      - The CPU time of the calibration run was never estimated.
      - medium
      - One calibrate run at slow with mismatch is timed.
      - Run (``make review-cpu``): three calibrate runs at slow (nominal and
-       two draws) took 82.8 s of user time on one core, about 28 s each.
+       two draws) took 83.8 s of user time on one core, about 28 s each.
    * - 8
      - The settle term assumed an integration gain that falls to about 74 at
        ff, 125 C with the slow corner's Cc.
      - medium
      - Integration gain of 70 or more at every corner and crossing.
      - calibrate prints the integration gain from the first integration's
-       slope over the offset before trim: 89.3 at tt, 97.5 at slow, 76.0 at
-       fast with nominal devices. The crossing ff, 1.08 V, 125 C is to come.
+       slope, least over the nominal part and the draws: 101 at tt, 109 at
+       slow and 86 at fast (sign-off run), 84 at ff, 1.08 V, 125 C and 73 at
+       ff, 125 C with the slow corner's passives (``make crossings``). It
+       reads 68.6 at ss, 1.08 V, 125 C, short of the plan's 70. The residual
+       there stays at 0.25 mV or less, because the latch offset divided by
+       68 is below 0.03 mV.
    * - 9
      - The four rows bound to the extracted layout (phase_margin, dc_gain,
-       ugf, settling) are judged on the schematic, so extra layout
-       capacitance on the first-stage nodes could take the margin below 55 deg
-       while the row still passes.
+       ugf, settling) were judged on the schematic, so layout capacitance on
+       the first-stage nodes could take the margin below 55 deg while the
+       row still passed.
      - high
-     - loopgain, openloop and settle must run on the OTA and trim DAC
-       extracted in the same CI run, with the switches as transistors.
-     - Not built yet, because the layouts are not drawn. The case stands in
-       the pending list (extracted_rows) until the extracted netlists are
-       simulated.
+     - loopgain, openloop, settle and calibrate run on the OTA and trim DAC
+       extracted in the same CI run, with the switches, latch and bias as
+       schematics.
+     - The sign-off run (``make signoff``) simulates the extracted OTA and
+       trim DAC. The phase margin reads 62.9 deg at tt, 65.5 deg at slow,
+       60.6 deg at fast and 56.8 deg at slow_cold_bcs_high, where the
+       layout's 0.1 pF on trimn cost 2.9 deg until Rz was lengthened
+       (Design failures, entry 1.5). The UGF reads 26.3 MHz at
+       fast and settling 40.3 ns at fast.
 
-2. Cases worked that hold
--------------------------
+2. Review of the first cut
+--------------------------
 
-The polarity of the loop, the DAC and the decision was confirmed by the
-calibrate runs, which converge at every corner with 8 draws. Done rises 14.0
-periods after reset release at every corner, inside the 16 allowed. The
-follower settles in 43 ns at worst (fast), well inside the 250 ns settle
-interval.
+The first cut's netlists, benches and run logs were read as at a design
+review, and the cases below were simulated with nominal devices. The table
+gives each failing case with its fix and the run that now covers it.
 
-3. Recorded attempts on the DC gain
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - 10
+     - At ss, 1.08 V, 125 C openloop gave 50.6 dB at vin 0.9 V and 18.8 MHz,
+       and calibrate an integration gain near 61. M1 and M2 sat 2 mV to 4 mV
+       in triode at vin 0.9 V and the DAC cascodes 19 mV to 60 mV in triode
+       at every vin. M6 had +24 mV. The plan's case 5 had blamed M6.
+     - high
+     - Tail raised from 36 uA to 62 uA with the pair at 16 um x 2 um, so M2
+       now has +18 mV there. The DAC's knee replica was rebuilt so that its
+       lift grows with temperature as the unit's saturation voltage does,
+       with one cascode finger per unit at equal current density.
+     - ``make crossings`` at slow_hot: UGF 20.6 MHz, integration gain 68.6
+       to 68.8, every OTA device saturated (ota_block), cascodes +88 mV and
+       units +7 mV (``oppoint``). The gain stays at 50.6 dB at vin 0.9 V and
+       is out of reach with this topology at 1.08 V (section 4).
+   * - 11
+     - Rz was about 8/gm6 (rppd 1 um x 11 um, 2.9 kOhm) because M6 at
+       560 um / 0.7 um put about 2 pF on trimn. With ss transistors at -40 C
+       and the fast corner's passives loopgain gave 56.7 deg at 1.08 V and
+       55.8 deg at 1.32 V.
+     - high
+     - M6 at 540 um / 0.45 um and about 190 uA (1.2 pF of gate), Cc
+       1.45 pF. Rz went to 1 um x 1.2 um (1.5/gm6) on the schematic, and to
+       1 um x 2 um (584 Ohm, 2.3/gm6 at tt) once the drawn layout's
+       capacitance was counted. Rz near 1/gm6 does not hold 55 deg on the
+       extracted netlist, which the pending list states.
+     - ``make crossings``, extracted OTA and trim DAC: 57.5 deg at
+       slow_cold_bcs, 56.8 deg at slow_cold_bcs_high, 65.5 deg at slow and
+       60.6 deg at fast_low_hot.
+   * - 12
+     - dc_gain at slow with vin 0.9 V was 57.0 dB.
+     - high
+     - Out of reach with this topology at 1.08 V and vin 0.9 V, after the
+       attempts of section 4. The new sizes give 55.3 dB there, 1.7 dB less,
+       in exchange for case 11.
+     - openloop at slow, the sign-off run. Listed in the pending list with
+       the analysis.
+   * - 13
+     - The trim step follows 1/gm1, so the specification's 0.5 mV steps and
+       16 mV span hold at typical only.
+     - medium
+     - Accepted. The step and span are stated for each corner, and the
+       difference stands in the pending list.
+     - trim_step (section 3): 0.518 mV at tt, 0.434 mV at slow, 0.655 mV at
+       ss, 1.08 V, 125 C and 0.660 mV at fast. The span from code 100000
+       down to 000000 is 13.9 mV at slow and 21.1 mV at fast.
+   * - 14
+     - Figures in the pending list did not match their runs (63.6 dB given as
+       the worst at tt, where tt read 62.1 dB, and 35.3 nV/rtHz given for tt,
+       which was the slow figure). The block runs behind the failure notes
+       were not kept.
+     - medium
+     - Every block has its shortest bench in benches/ (ota_block,
+       trimdac_block, trim_step, latch_block, tgate_block), run by
+       ``make blocks`` and ``make crossings``, and every figure in the
+       documents names its run.
+     - This document, the design failures and the pending list.
+   * - 15
+     - ``make demo`` ran nine calibrations, printed them on two long lines
+       and ended with an error, because the model_agreement row has no value
+       yet.
+     - low
+     - The demo runs the nominal part at tt alone and prints the offset
+       before trim, the final code and the residual.
+     - ``make demo``: 0.156 mV before trim, code 31 (011111), -0.065 mV
+       after trim, exit status 0.
+
+3. Crossings
+------------
+
+Each block's shortest bench and the buffer's benches were run once with
+nominal devices at the crossings that the specification's ranges allow, and
+calibrate also with two mismatch draws (``make crossings``, corners in
+review/review.toml). The buffer's benches simulate the OTA and the trim DAC
+from their extracted layouts and the other blocks from their schematics. The
+results are given in the following table. Gain and UGF are the worst of
+vin 0.7 V, 0.8 V and 0.9 V, and the residual and the integration gain are the
+worst of the three calibrate runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gain (dB)
+     - UGF (MHz)
+     - PM (deg)
+     - Settling (ns)
+     - Residual (mV)
+     - Integration gain
+     - Step (mV)
+     - S_fb (kOhm)
+   * - slow: ss, 1.08 V, -40 C
+     - 55.3
+     - 34.3
+     - 65.5
+     - 22.6
+     - 0.25
+     - 109
+     - 0.434
+     - 1.13
+   * - slow_hot: ss, 1.08 V, 125 C
+     - 50.6
+     - 20.6
+     - 66.9
+     - 35.2
+     - 0.25
+     - 68.6
+     - 0.655
+     - 0.76
+   * - fast_low_hot: ff, 1.08 V, 125 C
+     - 51.4
+     - 24.9
+     - 60.6
+     - 40.9
+     - 0.35
+     - 84.1
+     - 0.639
+     - 0.38
+   * - slow_cold_bcs: ss, 1.08 V, -40 C, passives bcs
+     - 55.3
+     - 39.6
+     - 57.5
+     - 27.9
+     - 0.25
+     - 129
+     - 0.434
+     - 1.13
+   * - slow_cold_bcs_high: ss, 1.32 V, -40 C, passives bcs
+     - 63.4
+     - 40.7
+     - 56.8
+     - 32.4
+     - 0.09
+     - 135
+     - 0.455
+     - 1.35
+   * - fast_hot_wcs: ff, 1.32 V, 125 C, passives wcs
+     - 61.9
+     - 22.6
+     - 67.2
+     - 33.7
+     - 0.22
+     - 72.8
+     - 0.660
+     - 0.34
+
+Every block worked at every crossing. The latch's nominal trip point lies
+between -1.4 mV and +1.0 mV (latch_block, 0.4 mV resolution), and it decides
+within 2.6 ns. Rz reads 532 Ohm to 640 Ohm and Cc 1.30 pF to 1.59 pF over the
+crossings (compensation). Done rises 14.0 periods after reset release
+everywhere. The DC gain misses its limit at every crossing with a 1.08 V
+supply (section 4).
+
+The cases that missed a row were kept in the sign-off configuration. The UGF
+and the DC gain at 1.08 V and 125 C are the rows ugf_hot_low and
+dc_gain_hot_low, run at slow and fast with that supply and temperature. The
+phase margin with ss devices and the fast corner's passives, which fell to
+54.3 deg on the extracted netlist before Rz was lengthened, is covered by the
+added corner slow_cold_bcs_high, and the UGF with ff devices and the slow
+corner's passives by the added corner fast_hot_wcs. Every row without its
+own corners runs at both.
+
+4. Recorded attempts on the DC gain
 -----------------------------------
 
-The dc_gain row was missed by the first OTA and is still missed at slow with
-vin 0.9 V. The attempts are listed in the following table. Gains are from the
+The dc_gain row is missed at a 1.08 V supply with vin 0.9 V, and at slow with
+vin 0.8 V. With out at 0.9 V and vdd at 1.08 V, M6 has 0.18 V across it, and
+M2's drain sits so close to its tail that its gm/gds reads 22 or less at any
+L and gm/ID that keeps it saturated there. Single-device operating points of
+the kit's models give the PMOS a gm/gds of 31 to 57 at gm/ID 16 to 24 with
+0.18 V across it. The first stage then gives about 19 and the second 40 to 55,
+which is 59 dB at most. A bound run with M6 at 800 um / 1 um (4.6 pF of gate),
+M7 at L 24 um and the mirror at L 0.7 um reached 59.0 dB at slow and 52.2 dB
+at ss, 1.08 V, 125 C with a phase margin of 19 deg. The pair's threshold does
+rise at short L (0.47 V at 0.13 um against 0.21 V at 2 um, at ss and 125 C),
+but at the drain voltage that M2 can reach at vin 0.9 V its gm/gds is no
+better than at 2 um. A topology with a cascoded first stage, which the
+specification's five-transistor input stage excludes, would be needed.
+
+The first cut's attempts are listed in the following table. Gains are from an
 OTA block run at vin 0.8 V (tt / slow / fast), the phase margin at fast, and
-the last column gives the gain at slow with vin 0.9 V. The block runs drove the
-OTA and its bias alone, with ideal sources, a stand-in for the DAC's units and
-a 1.5 kOhm resistor for S_fb. Their decks are not kept in the project, and the
-final sizes were checked by openloop in the sign-off run (57.0 dB at slow,
+the last column gives the gain at slow with vin 0.9 V. Those block runs drove
+the OTA and its bias alone, with a 1.5 kOhm resistor for S_fb, and their decks
+were not kept. The final sizes were checked by openloop (57.0 dB at slow,
 vin 0.9 V).
 
 .. list-table::
@@ -194,6 +385,107 @@ vin 0.9 V).
      - 57.0
      - final
 
-The remaining shortfall at slow with vin 0.9 V comes from M6, which has
-0.18 V across it there. A longer M6 would reach 61 dB but adds about four times
-its gate capacitance on trimn, which this topology's phase margin cannot carry.
+
+The second round, which brought Rz near 1/gm6, is listed in the following
+table. Each attempt was simulated with the openloop and loopgain benches on a
+variant of ip/ota.spice (the variants are not kept, and the sizes are given
+in the table). The columns give the gain at slow and at tt with vin 0.9 V,
+the worst UGF and the worst phase margin over the corners and crossings run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - No.
+     - Change
+     - Gain, slow / tt at 0.9 V (dB)
+     - UGF (MHz)
+     - PM (deg)
+     - Outcome
+   * - 9
+     - First cut, Rz 1 um x 11 um
+     - 57.0 / 62.1
+     - 18.8
+     - 55.8
+     - starting point
+   * - 10
+     - Rz 1.6 um alone
+     - 57.0 / 62.1
+     - 21.9
+     - 47.2
+     - rejected, the margin rode on Rz
+   * - 11
+     - M6 400 um / 0.5 um, Rz 2 um
+     - 55.0 / 60.6
+     - 18.7
+     - 54.5
+     - rejected
+   * - 12
+     - M6 320 um / 0.4 um
+     - 53.3 / 59.5
+     - 19.4
+     - 57.8
+     - rejected, gain at tt
+   * - 13
+     - M6 420 um / 0.4 um at 180 uA, Rz 1.6 um
+     - 53.0 / 59.3
+     - 18.9
+     - 60.9
+     - rejected, gain at tt and UGF
+   * - 14
+     - Gain bound (M6 800 um / 1 um, M7 L 24 um, mirror L 0.7 um)
+     - 59.0 / 64.6
+     -
+     - 19.4
+     - bound only
+   * - 15
+     - Pair 8/3, 6/4 and 10/2 with the tail at 48 uA to 52 uA
+     - about 53.5
+     - 15.8, 12.3, 20.2
+     -
+     - tail increase kept
+   * - 16
+     - M6 L 0.5 um and 0.6 um at 180 uA
+     - 54.8 / 55.9
+     - 19.3
+     - 57.9, 54.5
+     - rejected
+   * - 17
+     - M7 L 18 um, mirror 84 um / 0.7 um, pair 8/2
+     - +0.2, +0.6 (3.8 deg lost), 0
+     -
+     -
+     - rejected
+   * - 18
+     - Cc 2 pF, tail 72 uA
+     - 55.5 / 60.8
+     - 18.9
+     - 58.2
+     - rejected, 0.5 deg for 18 uA
+   * - 19
+     - Cc 1.45 pF, tail 54 uA
+     - 55.7
+     - 18.9
+     - 58.6
+     - rejected, UGF
+   * - 20
+     - Pair 32/1 and 52/0.5
+     - 46 at slow_hot
+     -
+     - 47.7, 42.1
+     - rejected, UGF at cold 55 MHz to 67 MHz
+   * - 21
+     - Tail 62 uA, M6 540 um / 0.45 um in 96 fingers
+     - 55.0 / 60.2
+     - 20.6
+     - 57.8
+     - rejected, 296 uA
+   * - 22
+     - As 21, M7 90 fingers, M6 54 fingers
+     - 55.2 / 60.3
+     - 20.6
+     - 57.1
+     - final
+
+The UGF at -40 C stays about 1.95 times the UGF at 125 C for every pair
+tried, because the tail current is mirrored from a reference that does not
+follow temperature. That ratio ties the hot UGF to the cold phase margin.

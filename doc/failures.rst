@@ -6,10 +6,10 @@ Design failures
 ===============
 
 Each entry gives what failed, the cause and the fix. Figures are schematic
-figures from ngspice. Those marked as block runs come from the decks used while
-sizing each block on its own (ideal sources around it, a 1.5 kOhm resistor
-standing for S_fb), which are not kept in the project. The benches of the
-sign-off configuration and the review runs name themselves.
+figures from ngspice unless they are marked extracted. Entries 1.1, 1.3 (first
+part), 2.1 and 3.1 to 3.4 quote block runs of the first cut, whose decks were
+not kept. Every later figure names its bench in benches/ or review/ and the
+corner, and the crossing corners are those of review/review.toml.
 
 1. Amplifier
 ------------
@@ -24,19 +24,47 @@ sign-off configuration and the review runs name themselves.
    the phase margin. The block then gave 64.1 dB, 61.5 dB and 64.6 dB at
    vin 0.8 V. Nine attempts are recorded in section 3 of the design review.
 
-1.2 DC gain at slow with vin 0.9 V
-   With out at 0.9 V and vdd at 1.08 V, M6 has 0.18 V across it and its
-   output conductance is 3.4 times that of M7, so the gain at slow falls to
-   57.0 dB at vin 0.9 V. A longer M6 (1.2 um to 1.5 um) would reach 61 dB
-   but adds four times the gate capacitance on trimn, which the phase margin
-   of this topology cannot carry. Still open: the dc_gain row stands in the
-   pending list with this figure.
+1.2 DC gain at 1.08 V with vin 0.9 V
+   With out at 0.9 V and vdd at 1.08 V, M6 has 0.18 V across it, and M2's
+   drain sits about 0.2 V above the tail. The first stage then gives about 19
+   and the second 40 to 55, so the gain stays near 55 dB at slow and 51 dB at
+   ss or ff, 1.08 V, 125 C (openloop, extracted). Twenty-two sizings are
+   recorded in section 4 of the design review, among them a bound that
+   reached only 59.0 dB at slow with a phase margin of 19 deg. Still open:
+   dc_gain and dc_gain_hot_low stand in the pending list as out of reach with
+   this topology.
 
-1.3 Input pair in triode at slow, vin 0.9 V
+1.3 Input pair in triode at vin 0.9 V
    In the first cut M1 and M2 sat 6 mV to 9 mV into triode at slow with
-   vin 0.9 V, and 50 mV at ss, 1.08 V, 125 C. The pair's gm/ID was lowered
-   from 18.6 to 13, so the tail node sits lower. The margin is now +23 mV at
-   slow (review oppoint run).
+   vin 0.9 V. The pair's gm/ID was lowered to 13, which gave +23 mV. At
+   ss, 1.08 V, 125 C they were still 2 mV to 4 mV in triode (review oppoint
+   run at slow_hot), which had been blamed on M6. The tail was raised to
+   62 uA with the pair at 16 um x 2 um, and M2 now has +18 mV there and
+   +36 mV at slow (ota_block).
+
+1.4 Phase margin held by a large Rz
+   M6 at 560 um / 0.7 um and gm/ID 20 put about 2 pF on trimn, so p2 sat near
+   the UGF and Rz had to be 2.9 kOhm, about 8/gm6, to cancel it. The margin
+   then followed the passives: 56.7 deg and 55.8 deg with ss devices at -40 C
+   and the fast corner's passives (loopgain at slow_cold_bcs and
+   slow_cold_bcs_high). M6 went to 540 um / 0.45 um at 192 uA (1.2 pF of
+   gate), Cc to 1.45 pF and Rz to about 380 Ohm, 1.5/gm6, which gave 57.9 deg
+   and 57.2 deg on the schematic.
+
+1.5 Phase margin lost to the drawn layout
+   The extracted OTA carries about 0.1 pF more on trimn than its schematic,
+   mostly M6's gate strap beside vdd, and 0.06 pF more on trimp. With Rz at
+   1.5/gm6 loopgain at slow_cold_bcs_high fell to 54.3 deg (extracted). Rz
+   was lengthened from 1.2 um to 2 um (about 580 Ohm, 2.3/gm6 at tt), which
+   gives 56.8 deg there. Lengths of 1.6 um and 2.4 um gave 55.6 deg and
+   58.0 deg.
+
+1.6 UGF below 20 MHz at ss, 1.08 V, 125 C
+   The first cut gave 18.8 MHz there, because its 36 uA tail is mirrored from
+   a reference that does not follow temperature and gm1 falls by a quarter
+   when hot. The tail went to 62 uA, and openloop now gives 20.6 MHz
+   (extracted). The UGF at -40 C stays about 1.95 times that at 125 C, so the
+   hot UGF and the cold phase margin are traded against each other.
 
 2. Trim DAC
 -----------
@@ -49,11 +77,24 @@ sign-off configuration and the review runs name themselves.
    its gate from a replica held on the unit's saturation edge. The array
    then gives 12 nS at tt with trimn at 0.5 V.
 
-2.2 Cascodes at 125 C with the outputs at 0.45 V
-   In the block run with trimp and trimn held at 0.45 V, the cascodes fall
-   into triode at 125 C and the output conductance rises to 160 nS. In the
-   buffer the OTA holds trimp at 1.04 V at fast and 0.71 V at ss, 1.08 V,
-   125 C, where the block run gives 1 nS to 5 nS, so no change was made.
+2.2 Cascodes at 125 C
+   In the first cut the cascodes sat in triode at ss, 1.08 V, 125 C inside the
+   buffer too (xcas5 -60 mV, xcas0 -19 mV, review oppoint run at slow_hot),
+   because the knee replica did not follow the unit's saturation edge when
+   hot. Bits also ran their cascodes at different current densities, which
+   scattered the unit drains by about 30 mV. Each unit now has its own
+   cascode finger (0.3 um x 2 um), and the knee replica and lift diode grow
+   with temperature as the unit's saturation voltage does. In the buffer the
+   cascodes have +88 mV and the units +7 mV at slow_hot (oppoint).
+
+2.3 Output conductance with the trim nodes low
+   With trimp and trimn held at 0.45 V the array's output conductance is
+   32 nS at tt and up to 74 nS at fast (trimdac_block, 74 nA units), above
+   the 15 nS budget, because the units then sit within a few mV of their
+   saturation edge. Above about 0.6 V the steering switches saturate and act
+   as a second cascode, and the array gives a few nS. In the buffer the trim
+   nodes sit at 0.60 V or more at every corner (oppoint at slow), so no change
+   was made. The miss of the budget stands in the pending list.
 
 3. Latch
 --------
@@ -80,8 +121,9 @@ sign-off configuration and the review runs name themselves.
 
 3.4 Offset at fast
    The offset sigma over eight draws is 1.94 mV at tt, 1.54 mV at slow and
-   3.17 mV at fast, against the 3.5 mV budget. Two draws dominate at fast,
-   and the cause is not found. A 32u/0.5u pair gave 2.9 mV and a longer
+   3.19 mV at fast (latch_block with eight draws, 0.4 mV resolution), against
+   the 3.5 mV budget. Two draws dominate at fast (-6.6 mV and +2.2 mV), and
+   the cause is not found. A 32u/0.5u pair gave 2.9 mV and a longer
    cross-coupled pair gave 3.4 mV to 6.5 mV, so the 16u/1u pair was kept.
    The residual rows are met at fast with eight draws.
 

@@ -4,41 +4,35 @@
 .subckt ota vdd vss inp inn out vbn trimp trimn
 
 * ---- input pair ----
-* 26 um2 each, gm/ID 13 at 18 uA; the low gm/ID drops the tail so M1/M2 stay
-* saturated at vin 0.9 V and 1.08 V. L stays at 2u because a larger gate loads
-* inn through the 1.5 kOhm feedback switch and costs phase margin.
-xm1   trimp  inn    tail   vss  sg13_lv_nmos w=13u   l=2u   ng=2  as=4.42p  ad=2.47p  ps=27.36u pd=13.76u
-xm2   trimn  inp    tail   vss  sg13_lv_nmos w=13u   l=2u   ng=2  as=4.42p  ad=2.47p  ps=27.36u pd=13.76u
+* 32 um2 each for about 1.2 mV sigma(Vos). gm/ID 11.5 at 31 uA (tt), 14 cold and
+* 8.7 hot, so gm1/Cc holds 20 MHz at ss, 1.08 V, 125 C. L 2u keeps gm/gds near
+* 25 with the drain 0.15 V to 0.2 V above the tail at vin 0.9 V.
+xm1   trimp  inn    tail   vss  sg13_lv_nmos w=16u   l=2u    ng=4  as=4.24p  ad=3.04p  ps=26.12u pd=17.52u
+xm2   trimn  inp    tail   vss  sg13_lv_nmos w=16u   l=2u    ng=4  as=4.24p  ad=3.04p  ps=26.12u pd=17.52u
 
 * ---- mirror load ----
-* gm/ID 20 keeps VSG low, L 0.5u keeps the mirror pole above 5x UGF
-xm3   trimp  trimp  vdd    vdd  sg13_lv_pmos w=60u   l=0.5u ng=6  as=14.4p  ad=11.4p  ps=82.88u pd=62.28u
-xm4   trimn  trimp  vdd    vdd  sg13_lv_pmos w=60u   l=0.5u ng=6  as=14.4p  ad=11.4p  ps=82.88u pd=62.28u
+* gm/ID 20 (tt) keeps VSG near VSG6 and M1 out of triode at vin 0.9 V.
+* L 0.5u holds the mirror pole above 5x UGF with the DAC drains on trimp.
+xm3   trimp  trimp  vdd    vdd  sg13_lv_pmos w=100u  l=0.5u  ng=10 as=22p    ad=19p    ps=124.4u pd=103.8u
+xm4   trimn  trimp  vdd    vdd  sg13_lv_pmos w=100u  l=0.5u  ng=10 as=22p    ad=19p    ps=124.4u pd=103.8u
 
 * ---- tail ----
-* 18 unit fingers, 36 uA
-xm5   tail   vbn    vss    vss  sg13_lv_nmos w=72u   l=12u  ng=18 as=14.88p ad=13.68p ps=87.44u pd=78.84u
+* 31 unit fingers, 62 uA
+xm5   tail   vbn    vss    vss  sg13_lv_nmos w=124u  l=12u   ng=31 as=24.16p ad=24.16p ps=140.1u pd=140.1u
 
 * ---- output stage ----
-* gm/ID 20 at 140 uA, L 0.7u for gds6 at low VSD
-xm6   out    trimn  vdd    vdd  sg13_lv_pmos w=560u  l=0.7u ng=56 as=109.4p ad=106.4p ps=601.9u pd=581.3u
-* 66 unit fingers, gm/ID 10 and L 12u for gds7
-xm7   out    vbn    vss    vss  sg13_lv_nmos w=264u  l=12u  ng=66 as=51.36p ad=50.16p ps=297.7u pd=289.1u
+* 190 uA at 0.36 uA/um: gm/ID 20 (tt), 23 cold, 16 hot. L 0.45u keeps the gate
+* near 1.2 pF, so p2 sits above 2.5x UGF with Rz at 1.5/gm6.
+xm6   out    trimn  vdd    vdd  sg13_lv_pmos w=540u  l=0.45u ng=54 as=105.6p ad=102.6p ps=581.1u pd=560.5u
+* 90 unit fingers, L 12u for gds7
+xm7   out    vbn    vss    vss  sg13_lv_nmos w=360u  l=12u   ng=90 as=69.6p  ad=68.4p  ps=402.8u pd=394.2u
 
 * ---- compensation ----
-* Rz is about 2.9 kOhm (8/gm6). The zero sits below p2 and adds phase lead
-* at crossover, because M6's gate (about 2 pF) pulls p2 close to the UGF.
-xrz   trimn  zc     vss         rppd     w=1u  l=11u b=0
-* 1.02 pF at typical
-xcc   zc     out                cap_cmim w=26u l=26u
-
-* ---- wire loads ----
-* common-centroid pair and tail strap, about 30 um
-cw_tail  tail   vss  5f
-* short link between Rz and Cc
-cw_zc    zc     vss  3f
-* mirror and DAC feeds, about 60 um each
-cw_trimp trimp  vss  10f
-cw_trimn trimn  vss  10f
+* About 580 Ohm at tt, 2.3/gm6. The drawn layout adds about 0.1 pF on trimn
+* and 0.06 pF on trimp, and at 1.5/gm6 the extracted follower kept only 54 deg
+* with ss devices at -40 C and the fast corner's passives.
+xrz   trimn  zc     vss         rppd     w=1u  l=2u   b=0
+* 1.45 pF at typical
+xcc   zc     out                cap_cmim w=31u l=31u
 
 .ends ota

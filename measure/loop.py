@@ -27,6 +27,19 @@ def tian_loop_gain(v_drive, v_load, i_probe):
     return (voltage_gain * current_gain - 1.0) / (voltage_gain + current_gain + 2.0)
 
 
+def broken_loop_gain(v_out, v_sense):
+    """Open-loop gain with the loop broken at sense, which drives the inverting
+    input, so the gain is -out/sense and positive at the lowest frequency."""
+    v_out = np.asarray(v_out, dtype=complex)
+    v_sense = np.asarray(v_sense, dtype=complex)
+    if v_out.shape != v_sense.shape or np.any(v_sense == 0):
+        raise RawError("the drive at sense is missing or zero")
+    gain = -v_out / v_sense
+    if gain[0].real <= 0:
+        raise RawError("no positive gain at the lowest frequency")
+    return gain
+
+
 def unity_gain(frequency, gain):
     """First frequency where |gain| falls through 1, by log interpolation."""
     frequency = np.asarray(frequency, dtype=float)

@@ -10,8 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import (RawError, phase_margin, read_raw, settling_time,
-                     tian_loop_gain, window_mean, worst, first_crossing)
+from measure import (RawError, broken_loop_gain, phase_margin, read_raw, settling_time,
+                     tian_loop_gain, unity_gain, window_mean, worst, first_crossing)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -207,6 +207,37 @@ def test_tian_swapped_nodes_fail():
     except RawError:
         return
     assert abs(margin - case["phase_margin_deg"]) > 2.0
+
+
+# ---- open loop broken at sense ----------------------------------------------------
+
+def one_pole_break(frequency, dc_gain, pole_hz):
+    sense = np.ones_like(frequency, dtype=complex)
+    out = -dc_gain / (1 + 1j * frequency / pole_hz) * sense
+    return out, sense
+
+
+def test_broken_loop_gain_and_ugf():
+    frequency = np.logspace(-1, 9, 401)
+    out, sense = one_pole_break(frequency, 2000.0, 10e3)
+    gain = broken_loop_gain(out, sense)
+    assert 20 * np.log10(abs(gain[0])) == pytest.approx(66.02, abs=0.01)
+    crossover, _ = unity_gain(frequency, gain)
+    assert crossover == pytest.approx(20e6, rel=0.01)
+
+
+def test_broken_loop_gain_sign_error_fails():
+    frequency = np.logspace(-1, 9, 401)
+    out, sense = one_pole_break(frequency, 2000.0, 10e3)
+    with pytest.raises(RawError):
+        broken_loop_gain(-out, sense)
+
+
+def test_broken_loop_gain_missing_drive_fails():
+    frequency = np.logspace(-1, 9, 401)
+    out, sense = one_pole_break(frequency, 2000.0, 10e3)
+    with pytest.raises(RawError):
+        broken_loop_gain(out, np.zeros_like(sense))
 
 
 # ---- worst case ---------------------------------------------------------------

@@ -26,51 +26,81 @@ A two-stage Miller OTA runs as a follower. At start-up a SAR search sets a 6-bit
                    ^ fire          ^ clk 2 MHz, rst_n
 ```
 
-The blocks are listed in the following table. Each is one hand-written SPICE subcircuit in `ip/`, except the trim DAC, whose regular array is typed out by `ip/trimdac_gen.py` beside it.
+The blocks are listed in the following table. Each is one hand-written SPICE subcircuit in `ip/`, except the trim DAC, whose regular array is typed out by `ip/trimdac_gen.py` beside it. The OTA and the trim DAC are drawn by short klayout.db scripts in `layout/`, which place the kit's PCells one at a time.
 
-| Block | File | Content |
-|---|---|---|
-| bias | ip/bias.spice | NMOS mirror from the 10 uA reference, DAC unit bias branch |
-| ota | ip/ota.spice | NMOS pair, PMOS mirror, PMOS common source, NMOS load, rppd Rz, cap_cmim Cc |
-| trimdac | ip/trimdac.spice | 63 unit sinks and a half unit, per-bit cascodes, steering switches |
-| tgate | ip/tgate.spice | CMOS transmission gate with its own enable inverters (four instances) |
-| latch | ip/latch.spice | StrongARM comparator with an SR output latch |
-| sar | rtl/sar.sv | Reset synchroniser, integrate and decide sequence, done |
-| core | ip/core.spice | Top-level wiring, included by the benches |
+| Block | Netlist | Layout | Content |
+|---|---|---|---|
+| bias | ip/bias.spice | | NMOS mirror from the 10 uA reference, DAC unit bias branch |
+| ota | ip/ota.spice | layout/ota.py | NMOS pair, PMOS mirror, PMOS common source, NMOS load, rppd Rz, cap_cmim Cc |
+| trimdac | ip/trimdac.spice | layout/trimdac.py | 63 unit sinks and a half unit, a cascode finger per unit, steering switches |
+| tgate | ip/tgate.spice | | CMOS transmission gate with its own enable inverters (four instances) |
+| latch | ip/latch.spice | | StrongARM comparator with an SR output latch |
+| sar | rtl/sar.sv | | Reset synchroniser, integrate and decide sequence, done |
+| core | ip/core.spice | | Top-level wiring, included by the benches |
+
+The main figures of the OTA at typical are given in the following table (benches ota_block, compensation, trimdac_block and trim_step at tt, schematic).
+
+| Quantity | Value |
+|---|---|
+| Tail, M7 | 31 and 90 unit fingers against the reference diode's 5, 62 uA and 180 uA by ratio |
+| gm6 | 3.93 mS |
+| Rz, Cc | 584 Ohm (2.3/gm6), 1.45 pF |
+| DAC unit current Iu | 74 nA, 64 units from a 4.75 uA branch |
+| Trim step, span from code 100000 | 0.518 mV, -16.6 mV to +16.0 mV |
 
 ## 2. Results
 
-The following table gives the figures of the last `signoff run signoff/mostly_null.toml`, the run that CI makes. Every figure is a schematic figure: ngspice on the transistor netlists with junction areas and estimated wire loads, no layout extracted. The worst value over the corners (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C; fast: ff, 1.32 V, 125 C) is given, with the corner.
+The following table gives the figures of the last `make signoff`, the run that CI makes. The buffer's benches simulate the OTA and the trim DAC from their extracted layouts (capacitance only) and the bias, the switches and the latch from their schematics, with junction areas. signoff names such a mixed netlist "schematic" in its report. The worst value over the corners is given, with the corner. The locked corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 125 C, passives bcs). Two crossings are added as corners, slow_cold_bcs_high (ss, 1.32 V, -40 C, passives bcs) and fast_hot_wcs (ff, 1.32 V, 125 C, passives wcs), and two rows are run at 1.08 V and 125 C with ss and ff devices.
 
-| Row | Limit | Result | Corner | Source | State |
+| Row | Limit | Result | Corner | Netlist | State |
 |---|---|---|---|---|---|
-| Residual offset after calibration, 4 draws at tt | <= 1.0 mV | 0.167 mV | tt | schematic | met |
-| Residual offset, nominal devices | <= 1.0 mV | 0.202 mV | fast | schematic | met |
-| Residual offset, 8 draws at every corner | <= 1.0 mV | 0.253 mV | fast | schematic | met |
-| Done after reset release | <= 16 cycles | 14.0 cycles | all | schematic | met |
-| Follower phase margin, Tian, 2 pF, vin 0.7 V to 0.9 V | >= 55 deg | 60.0 deg | fast | schematic | met on the schematic, extraction pending |
-| Open-loop DC gain, vin 0.7 V to 0.9 V | >= 60 dB | 57.0 dB | slow, vin 0.9 V | schematic | pending |
-| Unity-gain frequency, 2 pF | >= 20 MHz | 23.6 MHz | fast | schematic | met on the schematic, extraction pending |
-| 0.1 % settling, 0.7 V to 0.9 V and back | <= 200 ns | 43.2 ns | fast | schematic | met on the schematic, extraction pending |
-| Supply current, reference included | <= 300 uA | 198 uA | tt | schematic | met |
-| Input noise at 100 kHz, .noise estimate (stretch) | <= 25 nV/rtHz | 50.3 nV/rtHz | fast | schematic | missed |
+| Residual offset, 4 draws at tt | <= 1.0 mV | 0.151 mV | tt | OTA and DAC extracted | met |
+| Residual offset, nominal devices | <= 1.0 mV | 0.207 mV | slow | OTA and DAC extracted | met |
+| Residual offset, 8 draws at tt, slow, fast | <= 1.0 mV | 0.398 mV | fast | OTA and DAC extracted | met |
+| Done after reset release | <= 16 cycles | 14.0 cycles | all | OTA and DAC extracted | met |
+| Follower phase margin, Tian, 2 pF, vin 0.7 V to 0.9 V | >= 55 deg | 56.8 deg (60.6 at the locked corners, fast) | slow_cold_bcs_high | OTA and DAC extracted | met |
+| Open-loop DC gain, vin 0.7 V to 0.9 V | >= 60 dB | 55.3 dB | slow, vin 0.9 V | OTA and DAC extracted | missed, out of reach |
+| Open-loop DC gain at 1.08 V, 125 C | >= 60 dB | 50.6 dB | ss, vin 0.9 V | OTA and DAC extracted | missed, out of reach |
+| Unity-gain frequency, 2 pF | >= 20 MHz | 22.6 MHz (26.3 at the locked corners, fast) | fast_hot_wcs | OTA and DAC extracted | met |
+| Unity-gain frequency at 1.08 V, 125 C | >= 20 MHz | 20.6 MHz | ss | OTA and DAC extracted | met |
+| 0.1 % settling, 0.7 V to 0.9 V and back | <= 200 ns | 40.3 ns | fast | OTA and DAC extracted | met |
+| Supply current, reference included | <= 300 uA | 283.5 uA | tt | OTA and DAC extracted | met |
+| Input noise at 100 kHz, .noise estimate (stretch) | <= 25 nV/rtHz | 43.8 nV/rtHz | fast | OTA and DAC extracted | missed |
 | Calibration yield, 10,000 parts (model) | >= 99.9 % | not built | slow | model | pending |
 | Model against transistors, final code | <= 1 LSB | not built | all | model | pending |
 
-Open items, including the parts not built yet, are listed in `signoff/pending`, which CI prints. Design failures met so far, with their cause and fix, are kept in `doc/failures.rst`, and the design review's faults with the run that covers each in `doc/design_review.rst`.
+The DC gain at a 1.08 V supply with vin 0.9 V is out of reach with this topology, because M6 and the input pair then have less than 0.2 V across them. The analysis and the recorded attempts are in section 4 of the design review. The drawn blocks are signed off on their own, as given in the following table (`signoff run signoff/ota.toml` and `signoff/trimdac.toml`, extracted, every check passed).
 
-## 3. Use
+| Block | Area | Row | Limit | Result |
+|---|---|---|---|---|
+| ota | 213.7 um x 163.4 um, 34,914 um2 | UGF of the OTA alone with 2 pF, vin 0.8 V | >= 20 MHz | 26.6 MHz at fast |
+| trimdac | 82.2 um x 100.2 um, 8,244 um2 | worst DNL, 8 draws at each corner | <= 0.5 LSB | 0.287 LSB at slow |
 
-On a fresh machine, calibrate once at typical and print the offset before and after trim and the final code:
+Open items, including the parts not built yet, are listed in `signoff/pending`, which CI prints. Design failures met so far, with their cause and fix, are kept in Design failures, and the faults found by the design review and the crossings, with the run that covers each, in Design review (both in `doc/`).
+
+## 3. Trim step and span
+
+The trim step is 2·Iu/gm1, and Iu is mirrored from the temperature-flat reference, so the step follows 1/gm1. The specification's 0.5 mV steps over ±16 mV hold at typical only. The step and span at each corner are given in the following table (trim_step bench, nominal devices, schematic). The span is the offset change from the reset code 100000 down to 000000 and up to 111111.
+
+| Corner | Step | Span |
+|---|---|---|
+| tt | 0.518 mV | -16.6 mV to +16.0 mV |
+| slow | 0.434 mV | -13.9 mV to +13.5 mV |
+| fast | 0.660 mV | -21.1 mV to +20.4 mV |
+| ss, 1.08 V, 125 C | 0.655 mV | -21.0 mV to +20.3 mV |
+
+## 4. Use
+
+On a fresh machine, calibrate the nominal part once at typical and print the offset before and after trim and the final code:
 
     make demo
 
-Pass the tests (the measurement code's pytest cases, then the whole sign-off and the pending list):
+Pass the tests (the measurement code's pytest cases, then every sign-off configuration in `signoff/` and the pending list):
 
     make check
 
-`.ci/run` installs the Python packages in a fresh environment and calls `make check`. The design review's one-off runs are `make review` (outside CI).
+`.ci/run` installs the Python packages in a fresh environment and calls `make check`. `make layout` writes the GDS of the drawn blocks under `build/layout/`, and `make layout-png` renews the pictures in `layout/`. The design review's one-off runs are `make review` (outside CI). Among them, `make blocks CORNER=slow` runs each block's shortest bench at one corner and `make crossings` runs the block benches and the buffer's benches at the crossings of `review/review.toml`.
 
-## 4. Tools
+## 5. Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Verilator, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`, the project's sign-off command (`signoff help`). Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the run ends SIGNOFF OPEN.
+The project needs ngspice 45 with XSPICE and d_cosim, Verilator, KLayout with its Python module, Magic and Netgen (used by `signoff` for extraction and LVS), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`, the project's sign-off command (`signoff help`). Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the buffer's run ends SIGNOFF OPEN.
