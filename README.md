@@ -76,6 +76,8 @@ The DC gain at a 1.08 V supply with vin 0.9 V is out of reach with this topology
 | ota | 213.7 um x 163.4 um, 34,914 um2 | UGF of the OTA alone with 2 pF, vin 0.8 V | >= 20 MHz | 26.6 MHz at fast |
 | trimdac | 82.2 um x 100.2 um, 8,244 um2 | worst DNL, 8 draws at each corner | <= 0.5 LSB | 0.287 LSB at slow |
 
+The DRC logs of both runs show that the kit's deck ran LU.b (substrate ties within 20 um of every N+ area) and the wide-metal spacing rules M1.e, M2.e to M5.e and TM2.bR, with no violation.
+
 Open items, including the parts not built yet, are listed in `signoff/pending`, which CI prints. Design failures met so far, with their cause and fix, are kept in Design failures, and the faults found by the design review and the crossings, with the run that covers each, in Design review (both in `doc/`).
 
 ## 3. Trim step and span
