@@ -34,8 +34,8 @@ review/.
        trimn once done is high, so the final error lies within half a step.
      - To come with the model (sweep of the raw offset over 4 LSB in 0.02 LSB
        steps at fast), a calibrate draw just below a code boundary at fast,
-       and the logic bench. So far every calibrate run ends within 0.31 mV,
-       a step being 0.65 mV at 125 C (``make crossings``, section 3).
+       and the logic bench. So far every calibrate run ends within 0.40 mV
+       (sign-off run, fast, eight draws), a step being 0.66 mV at 125 C.
    * - 2
      - Phase margin near 53 deg once C1, the mirror doublet and the S_fb pole
        are counted.
@@ -64,9 +64,10 @@ review/.
      - high
      - DAC bias branch of 3 uA or more (now 4.75 uA), supply and reference
        ramped over 1 us, reset released at 6 us.
-     - Run (``make reset-late``, tt): the nominal devices and two mismatch
-       draws end on codes 31, 31 and 32 with reset released at 6 us and at
-       20 us alike, with 81 unit gates on vbdac.
+     - Run (``make reset-late``, tt, extracted OTA and trim DAC): the
+       nominal devices and two mismatch draws end on codes 31, 35 and 33 with
+       reset released at 6 us and at 20 us alike, with 81 unit gates on
+       vbdac.
    * - 5
      - M6 leaves saturation with out at 0.9 V at 1.08 V and 125 C, which no
        locked corner shows.
@@ -84,14 +85,16 @@ review/.
      - The calibrate record states the quarter step beside the figure.
      - Run (``make review-op`` and ``make reset-late``): with nominal devices
        at tt the DC follower reads a systematic offset of 0.0279 mV plus a
-       quarter step of 0.1284 mV, 0.1563 mV, and calibrate reads 0.1563 mV
-       before trim. At slow the two read -0.0503 mV.
+       quarter step of 0.1284 mV, 0.1563 mV (schematic), and calibrate reads
+       0.1564 mV before trim (extracted OTA and trim DAC). At slow the two
+       read -0.0503 mV.
    * - 7
      - The CPU time of the calibration run was never estimated.
      - medium
      - One calibrate run at slow with mismatch is timed.
      - Run (``make review-cpu``): three calibrate runs at slow (nominal and
-       two draws) took 83.8 s of user time on one core, about 28 s each.
+       two draws) took 250 s of user time on one core with the extracted OTA
+       and trim DAC, about 83 s each (84 s for all three on the schematic).
    * - 8
      - The settle term assumed an integration gain that falls to about 74 at
        ff, 125 C with the slow corner's Cc.
@@ -199,7 +202,7 @@ gives each failing case with its fix and the run that now covers it.
      - low
      - The demo runs the nominal part at tt alone and prints the offset
        before trim, the final code and the residual.
-     - ``make demo``: 0.156 mV before trim, code 31 (011111), -0.065 mV
+     - ``make demo``: 0.156 mV before trim, code 31 (011111), -0.064 mV
        after trim, exit status 0.
 
 3. Crossings

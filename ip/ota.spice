@@ -22,7 +22,7 @@ xm5   tail   vbn    vss    vss  sg13_lv_nmos w=124u  l=12u   ng=31 as=24.16p ad=
 
 * ---- output stage ----
 * 190 uA at 0.36 uA/um: gm/ID 20 (tt), 23 cold, 16 hot. L 0.45u keeps the gate
-* near 1.2 pF, so p2 sits above 2.5x UGF with Rz at 1.5/gm6.
+* near 1.2 pF (the first cut had 2 pF), so Rz can stay near 2/gm6.
 xm6   out    trimn  vdd    vdd  sg13_lv_pmos w=540u  l=0.45u ng=54 as=105.6p ad=102.6p ps=581.1u pd=560.5u
 * 90 unit fingers, L 12u for gds7
 xm7   out    vbn    vss    vss  sg13_lv_nmos w=360u  l=12u   ng=90 as=69.6p  ad=68.4p  ps=402.8u pd=394.2u
