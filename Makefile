@@ -11,7 +11,7 @@ DRAWN   := ota trimdac
 GDS     := $(DRAWN:%=build/layout/%.gds)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sar layout layout-png netlists test demo check signoff pending blocks crossings review review-op review-fb-short review-cpu reset-late clean
+.PHONY: all sar layout layout-png netlists test demo logic flow flow-png model plots check signoff pending blocks crossings review review-op review-fb-short review-cpu reset-late clean
 
 all: sar layout
 
@@ -28,9 +28,12 @@ $(SAR_SO): $(RTL)
 sar: $(SAR_SO)
 
 # ---- layouts of the drawn blocks ----------------------------------------------------
+# The kit's PCell library writes preprocessed modules under TMPDIR by fixed
+# names and removes them, so two layouts built at once each get their own.
 build/layout/%.gds: layout/%.py
-	@mkdir -p build/layout
-	$(KLAYOUT) -r $< -rd out=$@ > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
+	@mkdir -p build/layout/tmp-$*
+	TMPDIR=$(abspath build/layout/tmp-$*) $(KLAYOUT) -r $< -rd out=$@ > build/layout/$*.log 2>&1 \
+	    || { cat build/layout/$*.log; exit 1; }
 	@test -s $@ || { cat build/layout/$*.log; echo "$< wrote no GDS"; exit 1; }
 
 layout: $(GDS)
@@ -39,7 +42,8 @@ layout: $(GDS)
 layout-png:
 	@mkdir -p build/layout
 	for block in $(DRAWN); do \
-	    $(KLAYOUT) -r layout/$$block.py -rd out=build/layout/$$block.gds -rd png=layout/$$block.png \
+	    mkdir -p build/layout/tmp-$$block; \
+	    TMPDIR=$(abspath build/layout)/tmp-$$block $(KLAYOUT) -r layout/$$block.py -rd out=build/layout/$$block.gds -rd png=layout/$$block.png \
 	        || exit 1; \
 	done
 
@@ -69,6 +73,26 @@ demo: $(SAR_SO)
 	        printf "offset after trim   %8.3f mV\n", value["residual_signed_mv"]; \
 	        printf "done rises          %8.1f clock periods after reset release\n", value["done_cycles"] }' \
 	    build/demo/spec/calibrate/tt/post.log
+
+# ---- SAR logic: self-checking bench and reset test ----------------------------------
+logic:
+	bash benches/logic/run.sh build/logic
+
+# ---- SAR through the kit's OpenROAD flow --------------------------------------------
+flow:
+	bash flow/run.sh build/flow
+
+# the committed picture of the routed block
+flow-png: flow
+	cp build/flow/sar.png flow/sar.png
+
+# ---- model bench at one corner (make model CORNER=fast) -------------------------------
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
+
+# ---- datasheet plots from the last sign-off run ---------------------------------------
+plots:
+	$(PYTHON) doc/plots.py build/signoff/mostly_null doc
 
 # ---- sign-off ---------------------------------------------------------------------
 # every configuration, whole; the first failure does not stop the others

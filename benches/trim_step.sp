@@ -20,6 +20,13 @@ set supply = "$&value"
 let value = v(out) - v(vin)
 set mid = "$&value"
 
+* the reset state, code 100000 with th low, as calibrate reads offset before trim
+alter vth dc = 0
+op
+let value = v(out) - v(vin)
+set reset = "$&value"
+alter vth dc = $supply
+
 alter vt5 dc = 0
 op
 let value = v(out) - v(vin)
@@ -44,6 +51,16 @@ foreach k 0 1 2 3 4 5
   alter vt$k dc = 0
 end
 
+* ---- follower gain error at code 100000 ---------------------------------------------
+* out - vin moves by -(vin - 0.8 V)/(1 + A), where A is the loop gain at DC
+alter vt5 dc = $supply
+foreach level 0.7 0.9
+  alter vvin dc = $level
+  op
+  let value = v(out) - v(vin)
+  set follow$level = "$&value"
+end
+
 setplot const
 let bit0_mv = $bit0
 let bit1_mv = $bit1
@@ -54,7 +71,13 @@ let bit5_mv = $bit5
 let lsb_mv = 1000 * ($full - $zero) / 63
 let span_down_mv = 1000 * ($zero - $mid)
 let span_up_mv = 1000 * ($full - $mid)
+let zero_mv = 1000 * $zero
+let reset_mv = 1000 * $reset
+let half_mv = 1000 * ($mid - $reset)
+let follow_low_mv = 1000 * $follow0.7
+let follow_high_mv = 1000 * $follow0.9
 print lsb_mv bit0_mv bit1_mv bit2_mv bit3_mv bit4_mv bit5_mv span_down_mv span_up_mv
+print zero_mv reset_mv half_mv follow_low_mv follow_high_mv
 .endc
 
 .end

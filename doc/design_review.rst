@@ -32,10 +32,14 @@ review/.
      - high
      - Half-unit cell th, sinking Iu/2 from trimp while done is low and from
        trimn once done is high, so the final error lies within half a step.
-     - To come with the model (sweep of the raw offset over 4 LSB in 0.02 LSB
-       steps at fast), a calibrate draw just below a code boundary at fast,
-       and the logic bench. So far every calibrate run ends within 0.40 mV
-       (sign-off run, fast, eight draws), a step being 0.66 mV at 125 C.
+     - Model (``make model CORNER=fast``, block runs on the extracted OTA and
+       trim DAC): the raw offset swept over 4 steps either side of mid-scale
+       in 0.02-step increments ends within 0.346 mV, 0.524 steps of
+       0.661 mV, where the bits' own steps are not exactly binary.
+       Transistors (sign-off run, fast): draw 6 lies 0.007 steps from a code
+       boundary, where the transistors took code 32 and the model 31, and
+       ends at 0.369 mV. The logic bench checks that th follows done in
+       every case (logic.failures = 0).
    * - 2
      - Phase margin near 53 deg once C1, the mirror doublet and the S_fb pole
        are counted.
@@ -77,7 +81,9 @@ review/.
        (section 2, case 10).
      - ota_block at ss, 1.08 V, 125 C with vin 0.9 V: M6 +24 mV, M2 +18 mV,
        every device saturated. openloop there gives 50.6 dB, which is short of
-       the limit and listed as pending (section 4).
+       the limit and listed as pending (section 4). calibrate steps vin to
+       0.7 V and 0.9 V after done in every run of the sign-off run: no code
+       changes, and out follows within 0.45 mV at worst (fast, draw 7).
    * - 6
      - The offset before trim includes the reset code's net correction of a
        quarter step, so it is not the raw offset.
@@ -102,11 +108,12 @@ review/.
      - Integration gain of 70 or more at every corner and crossing.
      - calibrate prints the integration gain from the first integration's
        slope, least over the nominal part and the draws: 101 at tt, 109 at
-       slow and 86 at fast (sign-off run), 84 at ff, 1.08 V, 125 C and 73 at
-       ff, 125 C with the slow corner's passives (``make crossings``). It
-       reads 68.6 at ss, 1.08 V, 125 C, short of the plan's 70. The residual
-       there stays at 0.25 mV or less, because the latch offset divided by
-       68 is below 0.03 mV.
+       slow, 86 at fast, 73 at fast_hot_wcs and 135 at slow_cold_bcs_high
+       (sign-off run), 84 at ff, 1.08 V, 125 C (``make crossings``). The
+       model's integrate run gives 97.8, 104.9 and 83.8 at tt, slow and
+       fast. It reads 68.6 at ss, 1.08 V, 125 C, short of the plan's 70. The
+       residual there stays at 0.25 mV or less, because the latch offset
+       divided by 68 is below 0.1 mV.
    * - 9
      - The four rows bound to the extracted layout (phase_margin, dc_gain,
        ugf, settling) were judged on the schematic, so layout capacitance on
@@ -492,3 +499,90 @@ the worst UGF and the worst phase margin over the corners and crossings run.
 The UGF at -40 C stays about 1.95 times the UGF at 125 C for every pair
 tried, because the tail current is mirrored from a reference that does not
 follow temperature. That ratio ties the hot UGF to the cold phase margin.
+
+5. Calibration model
+--------------------
+
+The model bench (``model``, model/bench.py with the equations in
+model/buffer.py) runs the block benches at its corner through the sign-off
+netlist, with the OTA and trim DAC extracted: trim_step for every bit's step,
+the half step, the offset at code 000000 and the follower's loop gain,
+integrate for the integration gain and the decision offset of the open loop,
+latch_offset for the latch's trip point and kickback, and noise for the input
+density, weighted by one integration period. Ten mismatch draws of
+offset_reset, trimdac_block and latch_offset give the spreads, which the
+model raises to their 95 % upper bound before it draws 10,000 parts with a
+fixed seed. The results at the locked corners are given in the following
+table (``make model CORNER=...``, the same bench as the sign-off run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Step, mV
+     - 0.519
+     - 0.435
+     - 0.661
+   * - Integration gain (integrate)
+     - 97.8
+     - 104.9
+     - 83.8
+   * - Decision offset of the open loop, uV
+     - 3.5
+     - 4.2
+     - 3.3
+   * - Raw offset sigma, drawn / upper bound, mV
+     - 1.12 / 1.85
+     - 1.13 / 1.86
+     - 1.14 / 1.87
+   * - Unit current sigma, drawn / upper bound, %
+     - 1.07 / 1.76
+     - 1.31 / 2.15
+     - 0.88 / 1.45
+   * - Latch trip point, nominal, mV
+     - -0.31
+     - 0.58
+     - -1.95
+   * - Latch sigma, drawn / upper bound, mV
+     - 4.9 / 8.0
+     - 3.9 / 6.4
+     - 6.4 / 10.5
+   * - Kickback onto out, mV
+     - 34.0
+     - 29.0
+     - 38.7
+   * - Decision noise (.noise estimate), uV rms
+     - 31
+     - 27
+     - 38
+   * - Parts within 1 mV, of 10,000
+     - 100 %
+     - 100 %
+     - 100 %
+   * - Residual, 99.9 % point / worst, mV
+     - 0.48 / 0.64
+     - 0.48 / 0.61
+     - 0.67 / 0.90
+   * - Drift 27 C to 125 C, 99.9 % point / worst, mV
+     - 1.77 / 1.90
+     -
+     -
+
+The drift is computed where the corner itself sits at 27 C, so at tt alone.
+The kickback is gone after the half period of settling, because the closed
+follower's time constant is T/G. The agreement with the transistors is read
+by calibrate, which runs trim_step on the same netlist and seed after each
+calibration. The same seed gives the same draw, and the offset before trim
+read at DC matches the transient's record within 0.1 uV. Over the 24 draws
+and five nominal runs of the sign-off run the model's code equals the
+transistors' in 25 runs and differs by one in four. Slow draw 1 and fast
+draw 6 lie within 0.03 steps of a code boundary. Fast draw 7 ended one code
+low, where the transistors decided 0.1 steps (0.065 mV) below the boundary,
+which a latch offset near 6 mV would explain through the gain of 87, and
+slow draw 7 ended one code low as well. The model takes the trip point of the
+corner's nominal latch, because the draw's own latch offset is not measured
+in calibrate.

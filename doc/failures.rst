@@ -134,3 +134,57 @@ corner, and the crossing corners are those of review/review.toml.
    ngspice's vlnggen script names its library after the first source ending
    in .v, and with SystemVerilog sources it wrote a library called .so. The
    Makefile renames it to sar_cosim.so and fails if it is missing.
+
+4.2 Layouts built at once
+   The planted faults build their layouts at the same time, and the OTA's
+   build stopped with a missing module of the kit's PCell library. The
+   library writes each preprocessed module to the temporary folder under a
+   fixed name and removes it after loading, so the trim DAC's build removed
+   the OTA's copy. Each layout is now built with a TMPDIR of its own, and
+   three builds of both at once ran clean.
+
+5. Logic
+--------
+
+5.1 Enum assignment refused by Icarus
+   The reset test stopped at compile time, because Icarus requires an
+   explicit cast where a conditional expression is assigned to the phase
+   enum (``done ? NORMAL : INTEGRATE``). Verilator had accepted it. The
+   assignment is now cast to phase_t, which both simulators accept.
+
+5.2 Switch enable decoded across two moving flops
+   With the phases numbered 0 to 3, INTEGRATE to DECIDE changed both phase
+   flops at the rising edge where the latch fires, and open_fb was decoded
+   from them without a register. Synthesis had also re-encoded the phases.
+   The two flops reach open_fb through different gates, so a short low pulse
+   could close S_fb as the latch decides. The phases are now Gray-coded and kept so
+   through synthesis (fsm_encoding none), and open_fb is written as
+   phase[0] and not (phase[1] and decided), which holds high while only
+   phase[1] moves. The zero-delay benches cannot show such a pulse, and no
+   gate-level simulation was run.
+
+6. Model
+--------
+
+6.1 Kit models missing from the model's own runs
+   The first model bench wrote a .spiceinit into each run folder to set one
+   thread. ngspice then read that file in place of signoff's start-up file,
+   the kit's OSDI models were not loaded, and every block deck stopped at
+   "unknown model type". The runs now inherit signoff's start-up file.
+
+6.2 Operating points of the follower
+   Each operating point of the closed follower needs about 750 Newton
+   iterations with gmin stepping (1.3 s at tt), so 32 draws of trim_step took
+   more than five minutes. Walking every code in one DC sweep, with
+   behavioural sources decoding the state, was slower still (80 s a run),
+   because every swept point fell back to gmin stepping as well. The draws
+   now use one operating point for the raw offset (offset_reset), the trim
+   DAC alone for the bit errors (trimdac_block) and a bisection of single
+   decisions for the latch (latch_offset), ten draws on two workers.
+
+6.3 Latch draws
+   A ramp through 20 MHz decisions took 16 s a draw, longer than
+   latch_block's 8 s, because the edges set the time step. Bisection with one
+   decision a run takes 2.2 s and agrees with latch_block within its 0.4 mV
+   resolution at tt, slow and fast. At 1 ns steps one draw at slow stopped
+   with "timestep too small" 20 ns into a run, so the step is held to 0.5 ns.

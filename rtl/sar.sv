@@ -15,11 +15,13 @@ module sar (
     output logic       done
 );
 
+    // Gray code, kept through synthesis, so that each change of phase moves one
+    // flop and open_fb cannot glitch at the edge where the latch fires.
     typedef enum logic [1:0] {
-        WAIT      = 2'd0,
-        INTEGRATE = 2'd1,
-        DECIDE    = 2'd2,
-        NORMAL    = 2'd3
+        WAIT      = 2'b00,
+        INTEGRATE = 2'b01,
+        DECIDE    = 2'b11,
+        NORMAL    = 2'b10
     } phase_t;
 
     // ---- reset synchroniser ----------------------------------------------
@@ -30,7 +32,7 @@ module sar (
         else        {run, sync_1} <= {sync_1, 1'b1};
 
     // ---- rising edge: integrate and fire ---------------------------------
-    phase_t phase;
+    (* fsm_encoding = "none" *) phase_t phase;
 
     always_ff @(posedge clk or negedge run)
         if (!run)
@@ -39,7 +41,7 @@ module sar (
             case (phase)
                 WAIT:      phase <= INTEGRATE;
                 INTEGRATE: phase <= DECIDE;
-                DECIDE:    phase <= done ? NORMAL : INTEGRATE;
+                DECIDE:    phase <= phase_t'(done ? NORMAL : INTEGRATE);
                 default:   phase <= NORMAL;
             endcase
 
@@ -70,8 +72,10 @@ module sar (
         end
 
     // ---- switch enables ---------------------------------------------------
+    // open_fb is written as the cover that holds through INTEGRATE to DECIDE,
+    // where only phase[1] moves and decided is low
     assign fire     = (phase == DECIDE) && !decided;
-    assign open_fb  = (phase == INTEGRATE) || fire;
+    assign open_fb  = phase[0] && !(phase[1] && decided);
     assign close_fb = !open_fb;
     assign sel_in   = done;
     assign sel_cm   = !done;

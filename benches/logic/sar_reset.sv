@@ -1,0 +1,85 @@
+// ==============================================================================
+// sar_reset.sv   Unknown SAR outputs under reset, Icarus
+// ==============================================================================
+
+`timescale 1ns/1ps
+
+module sar_reset;
+
+    localparam real HALF  = 250.0;      // 2 MHz
+    localparam real PROBE = 1.0;        // sample point after each edge
+
+    logic       clk;
+    logic       rst_n;
+    logic       comp;
+    logic [5:0] trim;
+    logic       sel_in, sel_cm, close_fb, open_fb, fire, done;
+
+    sar dut (.*);
+
+    initial begin
+        clk = 1'b0;
+        forever #(HALF) clk = ~clk;
+    end
+
+    // ---- latch stand-in ------------------------------------------------------
+    // comp is unknown until the first fire, as a latch's state at power-up.
+    initial comp = 1'bx;
+
+    always @(posedge fire)
+        comp = trim > 6'd37;
+
+    // ---- probes --------------------------------------------------------------
+    logic [11:0] outputs;
+    logic [11:0] ever_unknown = '0;
+    int          probes = 0;
+
+    assign outputs = {trim, sel_in, sel_cm, close_fb, open_fb, fire, done};
+
+    task automatic probe();
+        probes++;
+        for (int k = 0; k < 12; k++)
+            if (outputs[k] !== 1'b0 && outputs[k] !== 1'b1)
+                ever_unknown[k] = 1'b1;
+    endtask
+
+    // Probing starts after the first rising edge, because at time zero the
+    // reset's own edge races the processes that wait for it.
+    task automatic probe_edges(input int periods);
+        repeat (periods) begin
+            @(posedge clk); #(PROBE); probe();
+            @(negedge clk); #(PROBE); probe();
+        end
+    endtask
+
+    // ---- sequence ------------------------------------------------------------
+    initial begin
+        rst_n = 1'b0;
+
+        // power-up reset and a full search
+        probe_edges(5);
+        #(100.0);
+        rst_n = 1'b1;
+        #(PROBE); probe();
+        probe_edges(20);
+
+        // reset after done, then in the middle of a search
+        #(60.0);
+        rst_n = 1'b0;
+        #(PROBE); probe();
+        probe_edges(3);
+        #(100.0);
+        rst_n = 1'b1;
+        probe_edges(9);
+        #(30.0);
+        rst_n = 1'b0;
+        #(PROBE); probe();
+        probe_edges(2);
+
+        $display("%0d probes, unknown bits %b (trim[5:0] sel_in sel_cm close_fb open_fb fire done)",
+                 probes, ever_unknown);
+        $display("unknown_outputs = %0d", $countones(ever_unknown));
+        $finish;
+    end
+
+endmodule

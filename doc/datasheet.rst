@@ -1,0 +1,417 @@
+.. ==============================================================================
+.. datasheet.rst   Self-calibrating unity-gain buffer, IHP SG13G2
+.. ==============================================================================
+
+mostly-null datasheet
+=====================
+
+1. Description
+--------------
+
+mostly-null is a unity-gain buffer for IHP SG13G2 (sg13_lv devices) that
+trims its own input offset once, at start-up and at the temperature where it
+runs. It drives 2 pF, such as the sampling capacitor of an ADC, from 1.08 V
+to 1.32 V and from -40 C to 125 C.
+
+A two-stage Miller OTA (NMOS input pair, PMOS mirror, PMOS common source with
+an NMOS load, rppd Rz and cap_cmim Cc) runs as a follower. A 6-bit steering
+current DAC in the mirror load corrects the offset. At start-up a SAR search
+sets the code, two clock periods a bit. For each bit the loop is opened with
+both inputs at the 0.8 V common mode, the offset is integrated on Cc for one
+500 ns period, which multiplies it by gm1·T/Cc (about 100), and a StrongARM
+latch reads the sign of the output against the common mode. A half-unit DAC
+cell switched by done centres the final error within half a step.
+
+.. code-block:: text
+
+                    S_in
+      vin ---------o/o--+
+                    S_cm |      +-------------------+
+      vcm --+------o/o--+-inp-->|                   |
+            |       S_int       |   ota             |---+--- out ---+--- 2 pF
+            +------o/o--+-inn-->|   5T pair, PMOS   |   |           |
+                        |       |   CS, Rz + Cc     |   |         sense
+                        |       +-------------------+   |           |
+                        |          trimp ^   ^ trimn    |           |
+                        +-----o/o--------|---|----------------------+
+                              S_fb       |   |
+      iref --> bias --vbdac--> trimdac --+---+
+                    --vbn----> ota    ^ trim[5:0], th = done
+                                      |
+      vcm, out ---> latch --comp--> sar ---> switch enables, fire, done
+                      ^ fire          ^ clk 2 MHz, rst_n
+
+2. Pins
+-------
+
+The pins of the buffer are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 60
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.08 V to 1.32 V
+   * - iref
+     - input
+     - 10 uA reference current, sunk by the bias block
+   * - vin
+     - input
+     - buffer input, 0.7 V to 0.9 V
+   * - vcm
+     - input
+     - 0.8 V calibration common mode
+   * - out
+     - output
+     - buffer output, 2 pF load
+   * - sense
+     - input
+     - feedback sense, tied to out at the load
+   * - clk
+     - input
+     - 2 MHz calibration clock
+   * - rst_n
+     - input
+     - active-low reset, starts a calibration on release
+   * - done
+     - output
+     - high once the trim code is final and the buffer follows vin
+
+3. Operating conditions
+-----------------------
+
+The buffer is specified over the conditions of the following table. The
+figures of section 4 are taken at the three sign-off corners below, and at
+the crossings named with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30
+
+   * - Condition
+     - Range
+   * - Supply
+     - 1.08 V to 1.32 V
+   * - Temperature
+     - -40 C to 125 C
+   * - Input
+     - 0.7 V to 0.9 V, through 1 kOhm
+   * - Load
+     - 2 pF
+   * - Reference current
+     - 10 uA
+   * - Clock
+     - 2 MHz, 1 ns edges
+   * - Corner tt
+     - typical devices and passives, 1.2 V, 27 C
+   * - Corner slow
+     - ss devices, wcs passives, 1.08 V, -40 C
+   * - Corner fast
+     - ff devices, bcs passives, 1.32 V, 125 C
+
+4. Electrical characteristics
+-----------------------------
+
+The following table gives the worst figure over the corners of the sign-off
+run (``make signoff``, the run that CI makes), with the corner where it
+occurs. The OTA and the trim DAC are simulated from their extracted layouts
+(capacitance only), and the bias, the switches and the latch from their
+schematics with junction areas. Two crossings are sign-off corners as well:
+slow_cold_bcs_high (ss, 1.32 V, -40 C, bcs passives) and fast_hot_wcs (ff,
+1.32 V, 125 C, wcs passives).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 18 20
+
+   * - Parameter
+     - Limit
+     - Value
+     - Where
+     - Run, netlist
+   * - Residual offset, 8 draws at tt, slow and fast
+     - <= 1.0 mV
+     - 0.398 mV
+     - fast, draw 7
+     - calibrate, extracted
+   * - Residual offset, nominal devices
+     - <= 1.0 mV
+     - 0.207 mV
+     - slow
+     - calibrate, extracted
+   * - Done after reset release
+     - <= 16 periods
+     - 14.0 periods
+     - every corner
+     - calibrate, extracted
+   * - Supply current, reference included
+     - <= 300 uA
+     - 283.5 uA
+     - tt
+     - calibrate, extracted
+   * - Phase margin, 2 pF, vin 0.7 V to 0.9 V
+     - >= 55 deg
+     - 56.8 deg
+     - slow_cold_bcs_high
+     - loopgain, extracted
+   * - Open-loop DC gain, vin 0.7 V to 0.9 V
+     - >= 60 dB
+     - 55.3 dB
+     - slow, vin 0.9 V
+     - openloop, extracted
+   * - Unity-gain frequency, 2 pF
+     - >= 20 MHz
+     - 22.6 MHz
+     - fast_hot_wcs
+     - openloop, extracted
+   * - Unity-gain frequency at 1.08 V, 125 C
+     - >= 20 MHz
+     - 20.6 MHz
+     - ss
+     - openloop, extracted
+   * - Settling to 0.1 %, 0.7 V to 0.9 V and back
+     - <= 200 ns
+     - 40.3 ns
+     - fast
+     - settle, extracted
+   * - Input noise at 100 kHz (estimate)
+     - <= 25 nV/rtHz
+     - 43.8 nV/rtHz
+     - fast
+     - noise, extracted
+   * - Model code against transistors
+     - <= 1 LSB
+     - 1 LSB
+     - 4 of 29 runs
+     - calibrate, model and extracted
+   * - Calibration yield, 10,000 parts
+     - >= 99.9 %
+     - 100 %
+     - slow
+     - model
+   * - Offset drift, 27 C to 125 C after a trim at 27 C (stretch)
+     - <= 1.5 mV
+     - 1.77 mV
+     - tt, 99.9 % point
+     - model
+
+The plots of this datasheet are drawn from the same run by doc/plots.py
+(``make plots``), and the layout pictures by the layout scripts and
+flow/png.py.
+
+The DC gain misses its limit at a 1.08 V supply with vin at 0.9 V, where M6
+and the input pair have less than 0.2 V across them. It reads 60.3 dB at tt
+and 61.9 dB at fast, and 50.6 dB at ss, 1.08 V, 125 C. The input noise and
+the drift are stretch figures and miss theirs. Section 9 lists these items.
+
+The loop gain of the follower at vin 0.8 V is shown in the following figure
+(loopgain, Tian's method, extracted).
+
+.. image:: loop_gain.png
+
+5. Calibration timing
+---------------------
+
+The sequence runs from the 2 MHz clock, on both edges, as given in the
+following table. Reset release passes through a two-flop synchroniser, and
+the first integration starts at the third rising edge after release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 10 14
+
+   * - Interval
+     - Loop
+     - inp
+     - inn
+     - fire
+     - Code
+   * - Reset
+     - closed
+     - vcm
+     - sense
+     - 0
+     - 100000
+   * - Integrate, rising to rising edge
+     - open
+     - vcm
+     - vcm
+     - 0
+     - trial
+   * - Decide, rising to falling edge
+     - open
+     - vcm
+     - vcm
+     - 1
+     - trial
+   * - Settle, falling to rising edge
+     - closed
+     - vcm
+     - sense
+     - 0
+     - next trial
+   * - Normal, after done
+     - closed
+     - vin
+     - sense
+     - 0
+     - final
+
+Done rises on the falling edge of the fourteenth period after reset release
+(14.0 periods at every corner, calibrate, extracted). rst_n must be held low
+for at least 5 us after vdd and iref have reached their final values, because
+the DAC's gate line charges from a 4.75 uA branch. The calibrate deck ramps
+both over 1 us and releases reset at 6 us. The same draws end on the same
+codes with reset released at 6 us and at 20 us (``make reset-late``, tt,
+extracted), and vbdac moves by less than 1 mV after release (vbdac_drift_mv
+of calibrate, 0.69 mV at most, fast). A calibration at tt is shown in the
+following figure (calibrate, nominal devices, extracted).
+
+.. image:: calibration.png
+
+The offset before and after trim for the eight draws at each locked corner is
+shown in the following figure (calibrate, extracted). The offset before trim
+is read at the reset code 100000, whose net correction is a quarter step.
+
+.. image:: offset_trim.png
+
+6. Trim step and span
+---------------------
+
+The trim step is 2·Iu/gm1, and Iu is mirrored from the reference, so the step
+follows 1/gm1. The step and the span from the reset code are given in the
+following table (trim_step, nominal devices, extracted OTA and trim DAC in
+the model bench's block runs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 32
+
+   * - Corner
+     - Step
+     - Span from code 100000
+   * - tt
+     - 0.519 mV
+     - -16.6 mV to +16.0 mV
+   * - slow
+     - 0.435 mV
+     - -13.9 mV to +13.5 mV
+   * - fast
+     - 0.661 mV
+     - -21.1 mV to +20.4 mV
+   * - tt at 125 C
+     - 0.659 mV
+     -
+
+7. Yield and drift
+------------------
+
+The model (model/buffer.py) draws 10,000 parts at a corner with the raw
+offset, the DAC's bit steps, the latch's trip point and the decision noise
+taken from block runs at that corner (design review, section 5). Every part
+runs the SAR search, with the latch term divided by the integration gain, and
+its residual is read with the half-unit cell switched. The results are given
+in the following table (model bench, block runs on the extracted OTA and
+trim DAC).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Parts within 1 mV
+     - 100 %
+     - 100 %
+     - 100 %
+   * - Residual, 99.9 % point
+     - 0.48 mV
+     - 0.48 mV
+     - 0.67 mV
+   * - Residual, worst of 10,000
+     - 0.64 mV
+     - 0.61 mV
+     - 0.90 mV
+   * - Raw offset swept over 4 steps, worst
+     -
+     -
+     - 0.346 mV
+   * - Drift to 125 C after a trim at 27 C, 99.9 % point
+     - 1.77 mV
+     -
+     -
+
+A part trimmed at 27 C drifts because the correction scales with 1/gm1 while
+the VT mismatch does not. The step grows from 0.519 mV to 0.659 mV, so a part
+with 4 mV of correction moves by about 1 mV. The residuals of the 10,000
+parts at slow are shown in the following figure (model).
+
+.. image:: model_residual.png
+
+8. Layout
+---------
+
+The OTA and the trim DAC are drawn by klayout.db scripts (layout/ota.py and
+layout/trimdac.py) with a common-centroid input pair, an interdigitated
+mirror and a unit array for the DAC. The SAR is placed and routed by the
+kit's OpenROAD flow (flow/run.sh). Their sizes are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 22 30
+
+   * - Block
+     - Size
+     - Area
+     - Checks
+   * - ota
+     - 213.7 um x 163.4 um
+     - 34,914 um2
+     - DRC, LVS (signoff/ota.toml)
+   * - trimdac
+     - 82.2 um x 100.2 um
+     - 8,244 um2
+     - DRC, LVS (signoff/trimdac.toml)
+   * - sar
+     - 96.0 um x 94.5 um die, 99 cells
+     - 9,072 um2
+     - routing and antenna, no violation; setup slack 9.64 ns, hold slack 0.131 ns at slow and fast with a 5 % derate
+
+.. image:: ../layout/ota.png
+
+.. image:: ../layout/trimdac.png
+
+.. image:: ../flow/sar.png
+
+9. Open items
+-------------
+
+The following items stand open in the pending list, which CI prints.
+
+- The DC gain is 55.3 dB at slow with vin 0.9 V and 50.6 dB at 1.08 V,
+  125 C, against 60 dB. With the 5T input stage and a PMOS common source at
+  1.08 V, M6 and the input pair run out of headroom there. Twenty-two sizings
+  are recorded in section 4 of the design review.
+- The input noise is 43.8 nV/rtHz at fast against the stretch limit of
+  25 nV/rtHz.
+- The drift after a trim at 27 C is 1.77 mV at 125 C for the 99.9 % point,
+  against the stretch limit of 1.5 mV.
+- Rz is 2.3/gm6 rather than near 1/gm6, because the drawn layout's
+  capacitance on the first-stage output took the phase margin below 55 deg
+  with Rz at 1.5/gm6.
+- The trim step is 0.5 mV at tt only (0.435 mV at slow, 0.661 mV at fast).
+- The plan's targets of a 60 deg phase margin, a 22 MHz UGF and an
+  integration gain of 70 at every crossing are missed by a few percent.
+- The DAC's unit current sigma (about 1.3 % at slow), the latch's offset
+  sigma (up to 6.4 mV at fast) and the DAC's output conductance exceed their
+  budgets. The residual is met regardless.
+- The routed SAR is checked by the router but not by the kit's KLayout deck.
+- No script of the project measures LU.b and the wide-metal spacing rules,
+  which the kit's deck checks in every sign-off run.

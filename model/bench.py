@@ -1,0 +1,180 @@
+# ==============================================================================
+# bench.py   Model bench: block runs, then 10,000 parts
+# ==============================================================================
+
+import dataclasses
+import os
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+from scipy import integrate, stats
+
+from measure import read_raw
+from measure.post import run
+from model import buffer
+from model.blocks import Corner, need, run_deck
+
+PARTS = 10_000
+SEED = 20261225
+DRAWS = 10
+WORKERS = 2
+DRAW_SEEDS = range(101, 101 + DRAWS)
+PERIOD_S = 500e-9
+CONFIDENCE = 0.95
+BIT_NAMES = [f"bit{k}_mv" for k in range(buffer.BITS)]
+ERROR_NAMES = [f"bit{k}_error_pct" for k in range(buffer.BITS)]
+
+
+def upper_sigma(values):
+    """Sample sigma raised to its upper confidence bound, since ten draws set
+    the tail of 10,000 parts."""
+    count = len(values)
+    return float(np.std(values, ddof=1) * np.sqrt((count - 1) / stats.chi2.ppf(1 - CONFIDENCE, count - 1)))
+
+
+def window_rms_mv(frequency, density):
+    """rms input noise seen by one decision: the input density in V/rtHz
+    weighted by the integrator's window, |sin(pi f T) / (pi f T)|^2."""
+    window = np.sinc(frequency * PERIOD_S) ** 2
+    return 1e3 * float(np.sqrt(integrate.trapezoid(density ** 2 * window, frequency)))
+
+
+def integrated_noise_mv(folder):
+    """Decision noise from the .noise run. An estimate, because ngspice has no
+    periodic noise analysis."""
+    plot = read_raw(os.path.join(folder, "noise_spectrum.raw"))[0]
+    return window_rms_mv(np.real(plot.scale), np.abs(plot["inoise_spectrum"]))
+
+
+def trim_figures(figures):
+    steps = np.array(need(figures, BIT_NAMES, "trim_step"))
+    zero, half, low, high = need(figures, ["zero_mv", "half_mv", "follow_low_mv", "follow_high_mv"],
+                                 "trim_step")
+    # out - vin falls by 0.2 V / (1 + A) from vin 0.7 V to 0.9 V
+    loop_gain = 200.0 / (low - high) - 1
+    return steps, zero, half, loop_gain
+
+
+def block_runs(corner):
+    """Every block parameter of the model at the corner."""
+    folder = os.path.join(corner.folder, "blocks")
+    nominal = corner.header_for()
+
+    def run(deck, header, name):
+        return run_deck(f"benches/{deck}.sp", os.path.join(folder, name), header, corner.netlist)
+
+    # ---- nominal devices -------------------------------------------------------
+    steps, zero, half, loop_gain = trim_figures(run("trim_step", nominal, "trim_step"))
+    gain, decision_zero = need(run("integrate", nominal, "integrate"),
+                               ["gain", "decision_zero_mv"], "integrate")
+    trip, kickback = need(run("latch_offset", nominal, "latch_offset"),
+                          ["offset_mv", "kick_out_mv"], "latch_offset")
+    run("noise", nominal, "noise")
+    noise = integrated_noise_mv(os.path.join(folder, "noise"))
+
+    # ---- mismatch draws --------------------------------------------------------
+    # The DAC's bit errors are read with the trim nodes at 0.45 V, the first
+    # level of trimdac_block, where the cascodes have least headroom.
+    def draw(seed):
+        header = corner.header_for(seed=seed)
+        reset = need(run("offset_reset", header, f"offset_reset_{seed}"), ["reset_mv"],
+                     "offset_reset")[0]
+        errors = need(run("trimdac_block", header, f"trimdac_block_{seed}"), ERROR_NAMES,
+                      "trimdac_block", index=0)
+        trip = need(run("latch_offset", header, f"latch_offset_{seed}"), ["offset_mv"],
+                    "latch_offset")[0]
+        return reset, errors, trip
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        resets, errors, trips = zip(*pool.map(draw, DRAW_SEEDS))
+    spread = np.array([upper_sigma(column) for column in np.array(errors).T]) / 100
+    drawn = {
+        "offset_sigma_drawn_mv": float(np.std(resets, ddof=1)),
+        "unit_spread_drawn_pct": float(np.std(np.array(errors)[:, 0], ddof=1)),
+        "latch_sigma_drawn_mv":  float(np.std(trips, ddof=1)),
+    }
+
+    return drawn, buffer.Blocks(
+        steps_mv=steps, half_mv=half, zero_mv=zero, loop_gain=loop_gain,
+        gain=gain, decision_zero_mv=decision_zero,
+        offset_sigma_mv=upper_sigma(resets), step_spread=spread,
+        trip_mv=trip, trip_sigma_mv=upper_sigma(trips), kickback_mv=kickback,
+        noise_mv=noise,
+    )
+
+
+def heated(corner, blocks, temp):
+    """The corner's blocks with the trim figures taken again at another
+    temperature, for the drift of a trimmed part."""
+    figures = run_deck("benches/trim_step.sp", os.path.join(corner.folder, f"trim_step_{temp:g}C"),
+                       corner.header_for(temp=temp), corner.netlist)
+    steps, zero, half, loop_gain = trim_figures(figures)
+    return dataclasses.replace(blocks, steps_mv=steps, zero_mv=zero, half_mv=half,
+                               loop_gain=loop_gain)
+
+
+def write_column(path, header, columns):
+    np.savetxt(path, np.column_stack(columns), delimiter=",", header=header, comments="",
+               fmt="%.6g")
+
+
+def main():
+    corner = Corner()
+    drawn, blocks = block_runs(corner)
+    step = buffer.step_mv(blocks)
+
+    # ---- block parameters --------------------------------------------------------
+    printed = {
+        "step_mv":           step,
+        "half_step_mv":      blocks.half_mv,
+        "zero_code_mv":      blocks.zero_mv,
+        "loop_gain_db":      20 * np.log10(blocks.loop_gain),
+        "integration_gain":  blocks.gain,
+        "decision_zero_mv":  blocks.decision_zero_mv,
+        "offset_sigma_mv":   blocks.offset_sigma_mv,
+        "unit_spread_pct":   100 * blocks.step_spread[0],
+        "msb_spread_pct":    100 * blocks.step_spread[-1],
+        "latch_trip_mv":     blocks.trip_mv,
+        "latch_sigma_mv":    blocks.trip_sigma_mv,
+        "kickback_mv":       blocks.kickback_mv,
+        "settle_residue_mv": buffer.settle_residue_mv(blocks),
+        "decision_noise_mv": blocks.noise_mv,
+        **drawn,
+    }
+    for k in range(buffer.BITS):
+        printed[f"bit{k}_step_mv"] = blocks.steps_mv[k]
+
+    # ---- 10,000 parts at the corner --------------------------------------------------
+    rng = np.random.default_rng(SEED)
+    yield_pct, residual = buffer.calibration_yield(blocks, PARTS, rng)
+    printed["yield_pct"] = yield_pct
+    printed["residual_worst_mv"] = float(np.max(np.abs(residual)))
+    printed["residual_999_mv"] = float(np.quantile(np.abs(residual), 0.999))
+    write_column(os.path.join(corner.folder, "residuals.csv"), "residual_mv", [residual])
+
+    # ---- raw offset sweep about mid-scale -----------------------------------------
+    raw_steps, swept = buffer.raw_sweep(blocks)
+    printed["sweep_worst_mv"] = float(np.max(np.abs(swept)))
+    printed["sweep_worst_steps"] = printed["sweep_worst_mv"] / step
+    write_column(os.path.join(corner.folder, "sweep.csv"), "raw_steps,residual_mv",
+                 [raw_steps, swept])
+
+    # ---- drift from 27 C to 125 C after a trim at 27 C --------------------------------
+    # only where the corner itself sits at 27 C, which is where the drift is specified
+    if corner.temp == 27:
+        hot = heated(corner, blocks, 125)
+        drift = buffer.drift_mv(blocks, hot, PARTS, np.random.default_rng(SEED))
+        printed["drift_mv"] = float(np.quantile(np.abs(drift), 0.999))
+        printed["drift_worst_mv"] = float(np.max(np.abs(drift)))
+
+    for name, value in printed.items():
+        print(f"{name} = {value:.6g}")
+    print("note: decision_noise_mv is an estimate from .noise weighted by one integration "
+          "period, because ngspice has no periodic noise analysis")
+    print(f"note: the parts are drawn with each spread at its 95 % upper bound from {DRAWS} "
+          "draws (the *_drawn figures are the draws' own sigmas); drift_mv is the 99.9 % point "
+          "of 10,000 parts")
+
+
+if __name__ == "__main__":
+    run(main, "model")

@@ -38,6 +38,8 @@ The blocks are listed in the following table. Each is one hand-written SPICE sub
 | sar | rtl/sar.sv | | Reset synchroniser, integrate and decide sequence, done |
 | core | ip/core.spice | | Top-level wiring, included by the benches |
 
+The SAR is placed and routed by the kit's OpenROAD flow (`flow/run.sh`, picture in `flow/sar.png`). The calibration model is `model/buffer.py`, whose parameters come from the block benches run at the same corner by `model/bench.py`.
+
 The main figures of the OTA at typical are given in the following table (benches ota_block, compensation, trimdac_block and trim_step at tt, schematic).
 
 | Quantity | Value |
@@ -66,10 +68,15 @@ The following table gives the figures of the last `make signoff`, the run that C
 | 0.1 % settling, 0.7 V to 0.9 V and back | <= 200 ns | 40.3 ns | fast | OTA and DAC extracted | met |
 | Supply current, reference included | <= 300 uA | 283.5 uA | tt | OTA and DAC extracted | met |
 | Input noise at 100 kHz, .noise estimate (stretch) | <= 25 nV/rtHz | 43.8 nV/rtHz | fast | OTA and DAC extracted | missed |
-| Calibration yield, 10,000 parts (model) | >= 99.9 % | not built | slow | model | pending |
-| Model against transistors, final code | <= 1 LSB | not built | all | model | pending |
+| Calibration yield, 10,000 parts | >= 99.9 % | 100 % | slow | model, block runs extracted | met |
+| Model against transistors, final code, 8 draws | <= 1 LSB | 1 LSB (4 of 29 runs, 0 in the others) | tt, slow, fast | model and OTA and DAC extracted | met |
+| Offset drift, 27 C to 125 C after a trim at 27 C (stretch) | <= 1.5 mV | 1.77 mV (99.9 % point of 10,000 parts) | tt | model, block runs extracted | missed |
+| SAR logic bench, failures | 0 | 0 | | RTL, Verilator | met |
+| SAR outputs unknown after reset | 0 | 0 | | RTL, Icarus | met |
+| SAR routing and antenna violations | 0 | 0 | | OpenROAD flow | met |
+| SAR setup and hold slack, slow and fast, 5 % derate | >= 0 ns | 9.64 ns and 0.131 ns | | OpenROAD flow | met |
 
-The DC gain at a 1.08 V supply with vin 0.9 V is out of reach with this topology, because M6 and the input pair then have less than 0.2 V across them. The analysis and the recorded attempts are in section 4 of the design review. The drawn blocks are signed off on their own, as given in the following table (`signoff run signoff/ota.toml` and `signoff/trimdac.toml`, extracted, every check passed).
+The datasheet (Datasheet, in `doc/`) gives the figures with their runs, the calibration timing, the model's yield and drift at each corner and the layouts, with plots made from the same run by `make plots`. The DC gain at a 1.08 V supply with vin 0.9 V is out of reach with this topology, because M6 and the input pair then have less than 0.2 V across them. The analysis and the recorded attempts are in section 4 of the design review. The drawn blocks are signed off on their own, as given in the following table (`signoff run signoff/ota.toml` and `signoff/trimdac.toml`, extracted, every check passed).
 
 | Block | Area | Row | Limit | Result |
 |---|---|---|---|---|
@@ -101,8 +108,8 @@ Pass the tests (the measurement code's pytest cases, then every sign-off configu
 
     make check
 
-`.ci/run` installs the Python packages in a fresh environment and calls `make check`. `make layout` writes the GDS of the drawn blocks under `build/layout/`, and `make layout-png` renews the pictures in `layout/`. The design review's one-off runs are `make review` (outside CI). Among them, `make blocks CORNER=slow` runs each block's shortest bench at one corner and `make crossings` runs the block benches and the buffer's benches at the crossings of `review/review.toml`.
+`.ci/run` installs the Python packages in a fresh environment and calls `make check`. The SAR's own benches run with `make logic` (the self-checking Verilator bench and the Icarus reset test) and `make flow` (the kit's OpenROAD flow, then `make flow-png` for the picture in `flow/`). `make model CORNER=fast` runs the model bench at one corner, and `make plots` draws the datasheet's plots from the last `make signoff`. `make layout` writes the GDS of the drawn blocks under `build/layout/`, and `make layout-png` renews the pictures in `layout/`. The design review's one-off runs are `make review` (outside CI). Among them, `make blocks CORNER=slow` runs each block's shortest bench at one corner and `make crossings` runs the block benches and the buffer's benches at the crossings of `review/review.toml`.
 
 ## 5. Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Verilator, KLayout with its Python module, Magic and Netgen (used by `signoff` for extraction and LVS), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`, the project's sign-off command (`signoff help`). Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the buffer's run ends SIGNOFF OPEN.
+The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout with its Python module (`$PYTHON_EXE`), Magic and Netgen (used by `signoff` for extraction and LVS), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`, the project's sign-off command (`signoff help`). Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the buffer's run ends SIGNOFF OPEN.
