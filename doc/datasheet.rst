@@ -268,7 +268,7 @@ the DAC's gate line charges from a 4.75 uA branch. The calibrate deck ramps
 both over 1 us and releases reset at 6 us. The same draws end on the same
 codes with reset released at 6 us and at 20 us (``make reset-late``, tt,
 extracted), and vbdac moves by less than 1 mV after release (vbdac_drift_mv
-of calibrate, 0.69 mV at most, fast). A calibration at tt is shown in the
+of calibrate, 0.71 mV at most, fast draw 3). A calibration at tt is shown in the
 following figure (calibrate, nominal devices, extracted).
 
 .. image:: calibration.png
@@ -283,9 +283,10 @@ is read at the reset code 100000, whose net correction is a quarter step.
 ---------------------
 
 The trim step is 2·Iu/gm1, and Iu is mirrored from the reference, so the step
-follows 1/gm1. The step and the span from the reset code are given in the
-following table (trim_step, nominal devices, extracted OTA and trim DAC in
-the model bench's block runs).
+follows 1/gm1. The step (the full-scale change over 63) and the span from
+the reset code are given in the following table (trim_step, nominal devices,
+extracted OTA and trim DAC, the model bench's block runs of the sign-off run
+and of ``make model CORNER=fast``).
 
 .. list-table::
    :header-rows: 1
@@ -295,13 +296,13 @@ the model bench's block runs).
      - Step
      - Span from code 100000
    * - tt
-     - 0.519 mV
+     - 0.518 mV
      - -16.6 mV to +16.0 mV
    * - slow
-     - 0.435 mV
+     - 0.434 mV
      - -13.9 mV to +13.5 mV
    * - fast
-     - 0.661 mV
+     - 0.660 mV
      - -21.1 mV to +20.4 mV
    * - tt at 125 C
      - 0.659 mV
@@ -348,7 +349,7 @@ trim DAC).
      -
 
 A part trimmed at 27 C drifts because the correction scales with 1/gm1 while
-the VT mismatch does not. The step grows from 0.519 mV to 0.659 mV, so a part
+the VT mismatch does not. The step grows from 0.518 mV to 0.659 mV, so a part
 with 4 mV of correction moves by about 1 mV. The residuals of the 10,000
 parts at slow are shown in the following figure (model).
 
@@ -406,7 +407,7 @@ The following items stand open in the pending list, which CI prints.
 - Rz is 2.3/gm6 rather than near 1/gm6, because the drawn layout's
   capacitance on the first-stage output took the phase margin below 55 deg
   with Rz at 1.5/gm6.
-- The trim step is 0.5 mV at tt only (0.435 mV at slow, 0.661 mV at fast).
+- The trim step is 0.5 mV at tt only (0.434 mV at slow, 0.660 mV at fast).
 - The plan's targets of a 60 deg phase margin, a 22 MHz UGF and an
   integration gain of 70 at every crossing are missed by a few percent.
 - The DAC's unit current sigma (about 1.3 % at slow), the latch's offset

@@ -523,7 +523,7 @@ table (``make model CORNER=...``, the same bench as the sign-off run).
      - tt
      - slow
      - fast
-   * - Step, mV
+   * - Step, mean of the bit steps, mV
      - 0.519
      - 0.435
      - 0.661

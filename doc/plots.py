@@ -110,7 +110,17 @@ def sample_folders(bench_folder, corner):
 
 
 def corner_conditions(folder):
-    """Device corner, supply and temperature from the run deck's first line."""
+    """Device corner, supply and temperature from the run deck's first line,
+    or from the header that signoff hands a command bench."""
+    header = Path(folder) / "header.spice"
+    if header.is_file():
+        text = header.read_text()
+        name = re.match(r"\*\s*(\S+)", text)
+        vdd = re.search(r"^\.param\s+vdd\s*=\s*(\S+)", text, flags=re.MULTILINE)
+        temp = re.search(r"^\.temp\s+(\S+)", text, flags=re.MULTILINE)
+        if not (name and vdd and temp):
+            raise PlotError(f"{shown(header)} gives no corner, vdd or temperature")
+        return f"{name.group(1)}, {float(vdd.group(1)):g} V, {float(temp.group(1)):g} C"
     path = require(Path(folder) / "run.sp")
     first = path.read_text().splitlines()[:1]
     match = re.match(r"\*\s*run at\s+(.*)", first[0]) if first else None
