@@ -6,7 +6,7 @@ mostly-null latch_offset: trip point and kickback of the comparator, by bisectio
 
 * Each run fires once at 250 ns with the input held, as the buffer holds out
 * through an integration, and the input of the next run is bisected on comp.
-* Twelve runs resolve 10 uV, in a sixth of latch_block's simulated time.
+* Twelve runs resolve 10 uV in under a quarter of latch_block's simulated time.
 * Draws at slow stopped with "timestep too small" on inp, at 1 ns steps and
 * again at 0.5 ns. The step is held to 0.5 ns and chgtol lowered, which ran
 * ten draws at each of tt, slow and fast.

@@ -6,7 +6,7 @@ import os
 
 import numpy as np
 
-from measure import RawError, broken_loop_gain, phase_margin, read_raw, worst
+from measure import RawError, open_loop, phase_margin, read_raw, worst
 from measure.post import run, run_folder
 
 LEVELS = ["0.7", "0.8", "0.9"]
@@ -37,10 +37,7 @@ def main():
         # open loop, broken at sense
         plot = read_raw(os.path.join(folder, f"open_{level}"))[0]
         frequency = plot.scale
-        if frequency[0] > 1.0:
-            raise RawError("the sweep starts above 1 Hz")
-        gain = broken_loop_gain(plot["v(out)"], plot["v(sense)"])
-        dc_gain = 20 * np.log10(abs(gain[0]))
+        gain, dc_gain = open_loop(frequency, plot["v(out)"], plot["v(sense)"])
         margin, crossover = phase_margin(frequency, gain)
         print(f"dc_gain_vin{tag}_db = {dc_gain:.4g}")
         print(f"ugf_vin{tag}_mhz = {crossover / 1e6:.4g}")

@@ -577,7 +577,7 @@ The kickback is gone after the half period of settling, because the closed
 follower's time constant is T/G. The agreement with the transistors is read
 by calibrate, which runs trim_step on the same netlist and seed after each
 calibration. The same seed gives the same draw, and the offset before trim
-read at DC matches the transient's record within 0.1 uV. Over the 24 draws
+read at DC matches the transient's record within 1 uV. Over the 24 draws
 and five nominal runs of the sign-off run the model's code equals the
 transistors' in 25 runs and differs by one in four. Slow draw 1 and fast
 draw 6 lie within 0.03 steps of a code boundary. Fast draw 7 ended one code

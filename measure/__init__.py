@@ -4,12 +4,12 @@
 
 from .rawfile import RawError, Plot, read_raw
 from .waveform import settling_time, window_mean, first_crossing, value_at
-from .loop import broken_loop_gain, tian_loop_gain, phase_margin, unity_gain
+from .loop import broken_loop_gain, open_loop, tian_loop_gain, phase_margin, unity_gain
 from .pick import worst
 
 __all__ = [
     "RawError", "Plot", "read_raw",
     "settling_time", "window_mean", "first_crossing", "value_at",
-    "broken_loop_gain", "tian_loop_gain", "phase_margin", "unity_gain",
+    "broken_loop_gain", "open_loop", "tian_loop_gain", "phase_margin", "unity_gain",
     "worst",
 ]

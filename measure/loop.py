@@ -40,6 +40,15 @@ def broken_loop_gain(v_out, v_sense):
     return gain
 
 
+def open_loop(frequency, v_out, v_sense):
+    """Broken-loop gain of an AC sweep and its DC gain in dB, read at the first
+    point, which must lie at 1 Hz or below."""
+    if np.real(np.asarray(frequency))[0] > 1.0:
+        raise RawError("the sweep starts above 1 Hz")
+    gain = broken_loop_gain(v_out, v_sense)
+    return gain, 20 * np.log10(abs(gain[0]))
+
+
 def unity_gain(frequency, gain):
     """First frequency where |gain| falls through 1, by log interpolation."""
     frequency = np.asarray(frequency, dtype=float)

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import (RawError, broken_loop_gain, phase_margin, read_raw, settling_time,
+from measure import (RawError, broken_loop_gain, open_loop, phase_margin, read_raw, settling_time,
                      tian_loop_gain, unity_gain, window_mean, worst, first_crossing)
 
 CASES = Path(__file__).parent / "cases"
@@ -238,6 +238,20 @@ def test_broken_loop_gain_missing_drive_fails():
     out, sense = one_pole_break(frequency, 2000.0, 10e3)
     with pytest.raises(RawError):
         broken_loop_gain(out, np.zeros_like(sense))
+
+
+def test_open_loop_reads_dc_gain_at_the_first_point():
+    frequency = np.logspace(-1, 9, 401)
+    out, sense = one_pole_break(frequency, 2000.0, 10e3)
+    _, dc_gain = open_loop(frequency, out, sense)
+    assert dc_gain == pytest.approx(66.02, abs=0.01)
+
+
+def test_open_loop_sweep_starting_high_fails():
+    frequency = np.logspace(1, 9, 401)
+    out, sense = one_pole_break(frequency, 2000.0, 10e3)
+    with pytest.raises(RawError, match="above 1 Hz"):
+        open_loop(frequency, out, sense)
 
 
 # ---- worst case ---------------------------------------------------------------

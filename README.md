@@ -40,7 +40,7 @@ The blocks are listed in the following table. Each is one hand-written SPICE sub
 
 The SAR is placed and routed by the kit's OpenROAD flow (`flow/run.sh`, picture in `flow/sar.png`). The calibration model is `model/buffer.py`, whose parameters come from the block benches run at the same corner by `model/bench.py`.
 
-The main figures of the OTA at typical are given in the following table (benches ota_block, compensation, trimdac_block and trim_step at tt, schematic).
+The main figures of the OTA at typical are given in the following table (ota_block at tt on the schematic for gm6, trimdac_block and trim_step at tt with the extracted OTA and trim DAC).
 
 | Quantity | Value |
 |---|---|
@@ -89,7 +89,7 @@ Open items, including the parts not built yet, are listed in `signoff/pending`, 
 
 ## 3. Trim step and span
 
-The trim step is 2·Iu/gm1, and Iu is mirrored from the temperature-flat reference, so the step follows 1/gm1. The specification's 0.5 mV steps over ±16 mV hold at typical only. The step and span at each corner are given in the following table (trim_step bench, nominal devices, schematic). The span is the offset change from the reset code 100000 down to 000000 and up to 111111.
+The trim step is 2·Iu/gm1, and Iu is mirrored from the temperature-flat reference, so the step follows 1/gm1. The specification's 0.5 mV steps over ±16 mV hold at typical only. The step and span at each corner are given in the following table (trim_step bench, nominal devices, extracted OTA and trim DAC: the model bench's block runs of the sign-off run at tt and slow, `make model CORNER=fast`, and `signoff sim review/review.toml trim_step --corner slow --at temp=125`). The span is the offset change from the reset code 100000 down to 000000 and up to 111111.
 
 | Corner | Step | Span |
 |---|---|---|
