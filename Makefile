@@ -2,18 +2,37 @@
 # Makefile   Build, simulate and sign off the buffer
 # ==============================================================================
 
-PYTHON  ?= python3
-CONFIG  := signoff/mostly_null.toml
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SAR_SO  := build/sar/sar_cosim.so
-RTL     := rtl/sar_cosim.sv rtl/sar.sv
-DRAWN   := ota trimdac
-GDS     := $(DRAWN:%=build/layout/%.gds)
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+PYTHON   := python3
+VENV     := build/venv
+PACKAGES := numpy scipy pytest matplotlib
+PYENV    := $(VENV)/ready
+CONFIG   := signoff/mostly_null.toml
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SAR_SO   := build/sar/sar_cosim.so
+RTL      := rtl/sar_cosim.sv rtl/sar.sv
+DRAWN    := ota trimdac
+GDS      := $(DRAWN:%=build/layout/%.gds)
+KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sar layout layout-png netlists test demo logic flow flow-png model plots check signoff pending blocks crossings review review-op review-fb-short review-cpu reset-late clean
+.PHONY: all venv sar layout layout-png netlists test demo logic flow flow-png model model-hot plots check signoff pending blocks crossings review review-op review-fb-short review-cpu reset-late release-phase clean
 
-all: sar layout
+all: sar layout venv
+
+# ---- Python environment ---------------------------------------------------------
+# Every recipe, and every python3 that signoff's command benches start, takes the
+# project's environment first on PATH. The pip cache stays under build/ because
+# HOME may be empty or read-only.
+export PATH          := $(abspath $(VENV))/bin:$(PATH)
+export PIP_CACHE_DIR := $(abspath build/pip-cache)
+
+$(PYENV):
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet --no-input --disable-pip-version-check $(PACKAGES)
+	$(VENV)/bin/python3 -c 'import numpy, scipy, pytest, matplotlib'
+	touch $@
+
+venv: $(PYENV)
 
 # ---- SAR for d_cosim ------------------------------------------------------------
 # vlnggen names its library after the first .v source, and the sources are .sv,
@@ -52,15 +71,15 @@ netlists:
 	$(PYTHON) ip/trimdac_gen.py > ip/trimdac.spice
 
 # ---- measurement code and generated files ------------------------------------------
-test:
+test: $(PYENV)
 	$(PYTHON) ip/trimdac_gen.py | diff -q - ip/trimdac.spice \
 	    || { echo "ip/trimdac.spice differs from its generator's output"; exit 1; }
 	$(PYTHON) -m pytest -q tests
 
 # ---- calibration at typical ---------------------------------------------------------
 # nominal devices only; the mismatch draws are the sign-off's
-demo: $(SAR_SO)
-	@echo "calibrating the nominal part at tt (about 30 s)"
+demo: $(SAR_SO) $(GDS) $(PYENV)
+	@echo "calibrating the nominal part at tt (about two minutes)"
 	@signoff sim $(CONFIG) calibrate --corner tt --samples 0 --out build/demo > build/demo.log 2>&1 \
 	    || { cat build/demo.log; exit 1; }
 	@awk -F' = ' ' \
@@ -87,18 +106,27 @@ flow-png: flow
 	cp build/flow/sar.png flow/sar.png
 
 # ---- model bench at one corner (make model CORNER=fast) -------------------------------
-model:
+model: $(GDS) $(PYENV)
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
 
 # ---- datasheet plots from the last sign-off run ---------------------------------------
-plots:
+plots: $(PYENV)
 	$(PYTHON) doc/plots.py build/signoff/mostly_null doc
 
 # ---- sign-off ---------------------------------------------------------------------
 # every configuration, whole; the first failure does not stop the others
-signoff: $(SAR_SO) layout
+# The configurations run side by side, because the drawn blocks' runs fill the
+# cores that the buffer's long calibrations leave idle near their end. Each log
+# is printed whole once all have finished.
+signoff: $(SAR_SO) layout $(PYENV)
+	@mkdir -p build/signoff && rm -f build/signoff/*.status
+	@printf '%s\n' $(CONFIGS) | xargs -P 3 -I {} sh -c ' \
+	    name=$$(basename {} .toml); \
+	    signoff run {} > build/signoff/$$name.log 2>&1; echo $$? > build/signoff/$$name.status'
 	@status=0; for config in $(CONFIGS); do \
-	    signoff run $$config || status=1; \
+	    name=$$(basename $$config .toml); \
+	    cat build/signoff/$$name.log; \
+	    [ "$$(cat build/signoff/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; exit $$status
 
 pending:
@@ -115,7 +143,7 @@ REVIEW := review/review.toml
 CORNER        ?= tt
 BLOCK_BENCHES := ota_block compensation trimdac_block trim_step latch_block tgate_block
 
-blocks:
+blocks: $(GDS) $(PYENV)
 	@status=0; for bench in $(BLOCK_BENCHES); do \
 	    probes=; [ $$bench = ota_block ] && probes=--schematic; \
 	    mkdir -p build/blocks/$(CORNER); \
@@ -130,7 +158,7 @@ blocks:
 CROSS_CORNERS := slow slow_hot fast_low_hot slow_cold_bcs slow_cold_bcs_high fast_hot_wcs
 CROSS_BENCHES := $(BLOCK_BENCHES) openloop loopgain settle calibrate
 
-crossings: $(SAR_SO)
+crossings: $(SAR_SO) $(GDS) $(PYENV)
 	@mkdir -p build/crossings
 	@for corner in $(CROSS_CORNERS); do for bench in $(CROSS_BENCHES); do \
 	    echo "$$corner $$bench"; done; done | xargs -P 4 -n 2 sh -c ' \
@@ -142,13 +170,27 @@ crossings: $(SAR_SO)
 
 review: review-op review-fb-short review-cpu reset-late crossings
 
+# gm/ID charts of the lv devices at the locked corners and the hot low-supply
+# crossings, and the datasheet's chart from the typical run
+GMID_CORNERS := tt slow fast slow_hot fast_low_hot
+
+.PHONY: gmid
+gmid: $(PYENV)
+	@mkdir -p build/gmid
+	@for corner in $(GMID_CORNERS); do \
+	    signoff sim $(REVIEW) gmid --corner $$corner --samples 0 --out build/gmid/$$corner \
+	        > build/gmid/$$corner.log 2>&1 || { cat build/gmid/$$corner.log; exit 1; }; \
+	    head -n 1 build/gmid/$$corner.log; \
+	done
+	$(PYTHON) -m benches.gmid_post --figure doc/gmid.png build/gmid/tt/spec/gmid/tt > /dev/null
+
 # device regions and offset terms at slow, and the offset terms at typical
-review-op:
+review-op: $(GDS) $(PYENV)
 	-signoff sim $(REVIEW) oppoint --corner slow --samples 0 --schematic --out build/review/op_slow
 	-signoff sim $(REVIEW) oppoint --corner tt --samples 0 --schematic --out build/review/op_tt
 
 # loopgain at slow on a copy whose S_fb is replaced by a short
-review-fb-short:
+review-fb-short: $(GDS) $(PYENV)
 	rm -rf build/review/fb_short && mkdir -p build/review/fb_short
 	git ls-files -co --exclude-standard | tar -cf - -T - | tar -xf - -C build/review/fb_short
 	sed -i 's/^xs_fb .*/vs_fb_short sense inn 0/' build/review/fb_short/ip/core.spice
@@ -157,13 +199,13 @@ review-fb-short:
 
 # CPU time of calibrate at slow on one core, two mismatch draws (sim takes no
 # fewer than two)
-review-cpu: $(SAR_SO)
+review-cpu: $(SAR_SO) $(GDS) $(PYENV)
 	/usr/bin/time -v signoff sim $(CONFIG) calibrate --corner slow --samples 2 -j 1 \
 	    --out build/review/cpu 2>&1 | grep -E 'calibrate slow|User time|System time|Elapsed'
 
 # The same two mismatch draws with reset released at 6 us and at 20 us must
 # end on the same codes.
-reset-late: $(SAR_SO)
+reset-late: $(SAR_SO) $(GDS) $(PYENV)
 	-signoff sim $(CONFIG) calibrate --corner tt --samples 2 --out build/review/reset_6us
 	-signoff sim $(CONFIG) calibrate --corner tt --samples 2 --at t_release=20u --out build/review/reset_20us
 	@status=0; for draw in nominal _sample_1 _sample_2; do \
@@ -172,6 +214,31 @@ reset-late: $(SAR_SO)
 	    late=$$(grep -h '^final_code' build/review/reset_20us/spec/calibrate/tt_t_release_20u$$suffix/post.log); \
 	    echo "tt$$suffix: reset 6 us $$early, reset 20 us $$late"; \
 	    [ -n "$$early" ] && [ "$$early" = "$$late" ] || status=1; \
+	done; exit $$status
+
+# Calibrate with the nominal part and reset released at four phases of the
+# clock, which rises 250 ns into each period: 125 ns after a rising edge, 10 ns
+# before and after one, and 375 ns after. The sign-off's 6 us is a falling edge.
+RELEASE_TIMES := 6.125u 6.24u 6.26u 6.375u
+
+release-phase: $(SAR_SO) $(GDS) $(PYENV)
+	@mkdir -p build/release
+	@for time in $(RELEASE_TIMES); do echo $$time; done | xargs -P 2 -I {} sh -c ' \
+	    signoff sim $(CONFIG) calibrate --corner tt --samples 0 --at t_release={} \
+	        --out build/release/{} > build/release/{}.log 2>&1 || cat build/release/{}.log'
+	@status=0; for time in $(RELEASE_TIMES); do \
+	    cycles=$$(grep -h '^done_cycles = ' build/release/$$time/spec/calibrate/tt_t_release_$$time/post.log); \
+	    code=$$(grep -h '^final_code = ' build/release/$$time/spec/calibrate/tt_t_release_$$time/post.log); \
+	    echo "reset released at $$time: $${cycles:-no done_cycles}, $${code:-no final_code}"; \
+	    [ -n "$$cycles" ] && [ -n "$$code" ] || status=1; \
+	done; exit $$status
+
+# the model bench at the hot low-supply crossings
+HOT_CORNERS := slow_hot fast_low_hot
+
+model-hot: $(GDS) $(PYENV)
+	@status=0; for corner in $(HOT_CORNERS); do \
+	    signoff sim $(REVIEW) model --corner $$corner --out build/model/$$corner || status=1; \
 	done; exit $$status
 
 clean:

@@ -14,6 +14,7 @@ from model.bench import trim_figures
 from model.blocks import FIGURE, BlockError, Corner, need, run_deck
 
 CALIBRATE_MINUTES = 9
+PERIOD_S = 500e-9
 
 
 def transient(corner):
@@ -35,6 +36,19 @@ def transient(corner):
     return figures
 
 
+def integration_gain(figures, steps):
+    """Integration gain from the first two integrations. Their trial codes
+    differ by at least one bit, so the offsets differ by several steps, known
+    from the draw's own bit steps, and a few uV of error in either offset
+    hardly moves the figure."""
+    first, second, code_1, code_2 = need(
+        figures, ["first_slope_v_per_us", "second_slope_v_per_us", "first_trial_code",
+                  "second_trial_code"], "calibrate_post")
+    bits = [((int(code_2) >> k) & 1) - ((int(code_1) >> k) & 1) for k in range(buffer.BITS)]
+    offset_change_mv = float(np.dot(bits, steps))
+    return (second - first) * 1e6 * PERIOD_S / (offset_change_mv * 1e-3)
+
+
 def model_code(corner, figures):
     """The model's final code for this draw. The draw's own DAC steps come from
     trim_step on the same netlist and seed, which gives the same mismatch, and
@@ -46,7 +60,9 @@ def model_code(corner, figures):
     latch = run_deck("benches/latch_offset.sp", os.path.join(corner.folder, "latch_offset"),
                      corner.header_for(), corner.netlist)
     trip, kickback = need(latch, ["offset_mv", "kick_out_mv"], "latch_offset")
-    before, gain = need(figures, ["offset_before_mv", "integration_gain"], "calibrate_post")
+    before = need(figures, ["offset_before_mv"], "calibrate_post")[0]
+    gain = integration_gain(figures, steps)
+    print(f"integration_gain = {gain:.6g}")
 
     # The record is taken at code 100000 with th low, so the offset at code
     # 000000 with th high is the record less bit 5 plus the half step.

@@ -45,11 +45,17 @@ def main():
     final_code = code_at(plot, time[-1], half)
     code_at_done = code_at(plot, done + 50e-9, half)
 
-    # integration gain from the first integration, where the code is the reset code
-    opened = first_crossing(time, plot["v(open_fb)"], half, after=released)
-    fit = (time > opened + 30e-9) & (time < opened + 130e-9)
-    slope = np.polyfit(time[fit], out[fit], 1)[0]
-    gain = slope * PERIOD / before if before != 0 else float("nan")
+    # slopes of the first two integrations and their trial codes, for the
+    # integration gain that calibrate works out with the draw's bit steps
+    slopes, trials = [], []
+    opened = released
+    for _ in range(2):
+        opened = first_crossing(time, plot["v(open_fb)"], half, after=opened + 1e-9)
+        fit = (time > opened + 30e-9) & (time < opened + 130e-9)
+        slopes.append(np.polyfit(time[fit], out[fit], 1)[0])
+        trials.append(code_at(plot, opened + 50e-9, half))
+    if trials[0] == trials[1]:
+        raise RawError("the first two integrations ran at the same trial code")
 
     vbdac = plot["v(xcore.vbdac)"]
     vbdac_drift = value_at(time, vbdac, time[-1]) - value_at(time, vbdac, released)
@@ -64,7 +70,10 @@ def main():
         "final_code":          final_code,
         "code_change":         final_code - code_at_done,
         "follow_error_mv":     follow * 1e3,
-        "integration_gain":    gain,
+        "first_slope_v_per_us": slopes[0] * 1e-6,
+        "second_slope_v_per_us": slopes[1] * 1e-6,
+        "first_trial_code":    trials[0],
+        "second_trial_code":   trials[1],
         "vbdac_v":             value_at(time, vbdac, released),
         "vbdac_drift_mv":      vbdac_drift * 1e3,
     }

@@ -1,70 +1,115 @@
-mostly-null latch_offset: trip point and kickback of the comparator, by bisection
+mostly-null latch_offset: trip point and kickback of the comparator in the buffer, by bisection
 
 * ==============================================================================
-* latch_offset.sp   One decision per run, input bisected
+* latch_offset.sp   One decision per run in the core, vin bisected
 * ==============================================================================
 
-* Each run fires once at 250 ns with the input held, as the buffer holds out
-* through an integration, and the input of the next run is bisected on comp.
-* Twelve runs resolve 10 uV in under a quarter of latch_block's simulated time.
-* Draws at slow stopped with "timestep too small" on inp, at 1 ns steps and
-* again at 0.5 ns. The step is held to 0.5 ns and chgtol lowered, which ran
-* ten draws at each of tt, slow and fast.
+* The follower settles on vin, the switches then take the decide state and fire rises 20 ns later,
+* so vin sets out. vin is bisected on comp, and the trip point is out - vcm just before the edge.
 
-.param period = 500n
-.param span   = 20m
+* The step is held to 0.5 ns, because the latch alone stopped with "timestep
+* too small" at 1 ns. The bisection runs stop 12 ns after fire, because the
+* core's operating point and transient set the model bench's time, and one last
+* run reads the kickback.
 
-vsupply   vdd      0       {vdd}
+.param t_open = 10n
+.param t_fire = 30n
 
-* ---- inputs as in the buffer ----------------------------------------------------
-* inp is the OTA output with its 2 pF load, inn is vcm through 1 kOhm
-vinp      inp_src  0       0.8
-rinp      inp_src  inp     1k
-cinp      inp      0       2p
-vinn      inn_src  0       0.8
-rinn      inn_src  inn     1k
+* ---- supply, reference and inputs through 1 kOhm -----------------------------
+vsupply   vdd      0     {vdd}
+iref_src  vdd      iref  10u
+vvin      vin_src  0     0.8
+rvin      vin_src  vin   1k
+vvcm      vcm_src  0     0.8
+rvcm      vcm_src  vcm   1k
 
-vfire     fire     0       pulse(0 {vdd} {period / 2} 1n 1n {period / 2 - 1n} {period})
+* ---- follower on vin, then the decide state ----------------------------------
+* When fire rises in the search, S_cm and S_int hold both inputs on vcm, S_fb is
+* open and done is low. The edges are 1 ns, as the SAR's bridge drives them.
+vsel_in   sel_in   0     pwl(0 {vdd} {t_open} {vdd} {t_open + 1n} 0)
+vsel_cm   sel_cm   0     pwl(0 0 {t_open} 0 {t_open + 1n} {vdd})
+vclose    close_fb 0     pwl(0 {vdd} {t_open} {vdd} {t_open + 1n} 0)
+vopen     open_fb  0     pwl(0 0 {t_open} 0 {t_open + 1n} {vdd})
+vfire     fire     0     pwl(0 0 {t_fire} 0 {t_fire + 1n} {vdd})
+vth       th       0     0
+vt5       t5       0     {vdd}
+vt4       t4       0     0
+vt3       t3       0     0
+vt2       t2       0     0
+vt1       t1       0     0
+vt0       t0       0     0
 
-xdut      vdd 0 inp inn fire comp  latch
-ccomp     comp     0       5f
+.include ip/core.spice
+xcore     vdd 0 iref vin vcm out out
++         t0 t1 t2 t3 t4 t5 th sel_in sel_cm close_fb open_fb fire comp  core
+cload     out   0  2p
+ccomp     comp  0  5f
 
-.options method = gear reltol = 1e-4 chgtol = 1e-16
-.save v(vdd) v(inp) v(inn) v(comp)
+.options method = gear reltol = 1e-4
+.save v(vdd) v(out) v(vcm) v(comp)
 
 .control
-let low = -20m
-let high = 20m
+* ---- trip point --------------------------------------------------------------
+* below and above keep the out - vcm of the closest runs on either side. Ten
+* runs over 256 mV resolve 0.25 mV, a few uV at the input once divided by the
+* integration gain. The range is wide because the open OTA integrates its own
+* offset for 20 ns before fire, which moves out by up to 80 mV at 16 mV of
+* offset.
+let low = -128m
+let high = 128m
+let below = -1
+let above = 1
 let runs = 0
-while runs < 12
+while runs < 10
   let middle = (low + high) / 2
   let level = 0.8 + middle
-  alter vinp dc = $&level
-  tran 1n 480n 0 0.5n
+  alter vvin dc = $&level
+  tran 1n 43n 0 0.5n
   let threshold = v(vdd)[0] / 2
-  meas tran decided find v(comp) at = 470n
+  let difference = v(out) - v(vcm)
+  meas tran decided find v(comp) at = 42n
+  meas tran at_fire find difference at = 29n
   if decided > threshold
     let high = middle
+    let above = at_fire
   else
     let low = middle
+    let below = at_fire
   end
   let runs = runs + 1
 end
-let offset_mv = 1000 * (low + high) / 2
-echo "offset_mv = $&offset_mv"
 
-* ---- kickback at the fire edge onto out (2 pF) and vcm (1 kOhm) -------------------
-* the larger excursion within 50 ns of the edge, against the value just before
-meas tran inp_before find v(inp) at = 249n
-meas tran inp_high max v(inp) from = 250.5n to = 300n
-meas tran inp_low min v(inp) from = 250.5n to = 300n
-meas tran inn_before find v(inn) at = 249n
-meas tran inn_high max v(inn) from = 250.5n to = 300n
-meas tran inn_low min v(inn) from = 250.5n to = 300n
-let kick_out_mv = 1000 * max(inp_high - inp_before, inp_before - inp_low)
-let kick_vcm_mv = 1000 * max(inn_high - inn_before, inn_before - inn_low)
+* A bracket wider than 1 mV means every run fell on one side.
+if above - below < 1m
+  let offset_mv = 1000 * (above + below) / 2
+  let bracket_uv = 1e6 * (above - below)
+  echo "offset_mv = $&offset_mv"
+  echo "bracket_uv = $&bracket_uv"
+else
+  echo "no trip point within the vin range"
+end
+
+* ---- kickback at the fire edge onto out and vcm ------------------------------
+* Out drifts with the OTA's own offset while the loop is open, so the slope over
+* the 4 ns before the edge is taken off before the largest excursion within
+* 40 ns is read.
+tran 1n 71n 0 0.5n
+meas tran out_early find v(out) at = 25n
+meas tran out_before find v(out) at = 29n
+meas tran vcm_before find v(vcm) at = 29n
+let slope = (out_before - out_early) / 4n
+let kick_out = v(out) - out_before - slope * (time - 29n)
+let kick_vcm = v(vcm) - vcm_before
+meas tran out_high max kick_out from = 30.5n to = 70n
+meas tran out_low min kick_out from = 30.5n to = 70n
+meas tran vcm_high max kick_vcm from = 30.5n to = 70n
+meas tran vcm_low min kick_vcm from = 30.5n to = 70n
+let kick_out_mv = 1000 * max(out_high, -out_low)
+let kick_vcm_mv = 1000 * max(vcm_high, -vcm_low)
+let drift_mv_per_us = slope * 1e-3
 echo "kick_out_mv = $&kick_out_mv"
 echo "kick_vcm_mv = $&kick_vcm_mv"
+echo "drift_mv_per_us = $&drift_mv_per_us"
 .endc
 
 .end

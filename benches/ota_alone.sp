@@ -1,35 +1,64 @@
 mostly-null ota_alone: OTA open-loop gain and unity-gain frequency with 2 pF
 
 * ==============================================================================
-* ota_alone.sp   OTA alone, loop broken for AC at inn
+* ota_alone.sp   OTA with its neighbours, loop broken for AC at sense
 * ==============================================================================
 
+* The OTA is the only block judged here. Its neighbours are the project's own
+* blocks, wired as in the core with the core's route loads.
+.include ip/bias.spice
+.include ip/trimdac.spice
+.include ip/tgate.spice
+.include ip/latch.spice
+
+* ---- supply, reference and inputs --------------------------------------------
 vsupply   vdd      0      {vdd}
-
-* ---- tail bias: bench current into a diode of the tail's unit finger ----------
-ibias     vdd      vbn    10u
-xmd       vbn      vbn    0      0   sg13_lv_nmos w=20u l=12u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-
-* ---- trim DAC stand-in at the normal-mode code (100000, th high) -------------
-itrimp    trimp    0      2.3u
-itrimn    trimn    0      2.4u
-
-* ---- input through the bench source impedance ---------------------------------
+iref_src  vdd      iref   10u
 vvin      vin_src  0      0.8
 rvin      vin_src  inp    1k
+vvcm      vcm_src  0      0.8
+rvcm      vcm_src  vcm    1k
 
-xdut      vdd 0 inp inn out vbn trimp trimn  ota
+* ---- normal mode: code 100000, th high, S_fb closed, latch idle --------------
+vt5       t5       0      {vdd}
+vt4       t4       0      0
+vt3       t3       0      0
+vt2       t2       0      0
+vt1       t1       0      0
+vt0       t0       0      0
+vth       th       0      {vdd}
+vclose    close_fb 0      {vdd}
+vfire     fire     0      0
+
+* ---- blocks ------------------------------------------------------------------
+xbias     vdd 0 iref vbn vbdac                            bias
+xdut      vdd 0 inp inn out vbn trimp trimn               ota
+xtrim     vdd 0 vbdac t0 t1 t2 t3 t4 t5 th trimp trimn    trimdac
+xs_fb     vdd 0 sense inn close_fb                        tgate
+xlatch    vdd 0 out vcm fire comp                         latch
 cload     out      0      2p
+ccomp     comp     0      5f
+
+* ---- route loads, as in the core ---------------------------------------------
+cw_trimp  trimp    0      15f
+cw_trimn  trimn    0      15f
+cw_inn    inn      0      10f
+cw_inp    inp      0      10f
+cw_sense  sense    0      20f
+cw_out    out      0      15f
+cw_vcm    vcm      0      20f
+cw_vbn    vbn      0      15f
+cw_vbdac  vbdac    0      20f
 
 * ---- loop break: 1 GH holds the DC point, 1 F brings the AC drive ------------
-lbreak    out      inn    1g
-cdrive    inn      drive  1
+lbreak    out      sense  1g
+cdrive    sense    drive  1
 vdrive    drive    0      dc 0 ac 1
 
 .control
 ac dec 40 0.1 10g
-* inn is the inverting input, so the open-loop gain is -out/inn
-let gain_db = db(v(out) / v(inn))
+* sense feeds the inverting input, so the open-loop gain is -out/sense
+let gain_db = db(v(out) / v(sense))
 meas ac dc_gain_db find gain_db at=0.1
 meas ac ugf_hz when gain_db=0 fall=1
 let ugf_mhz = ugf_hz / 1e6

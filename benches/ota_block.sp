@@ -1,35 +1,59 @@
-mostly-null ota_block: OTA and bias alone, open loop with 2 pF, device margins
+mostly-null ota_block: OTA with its neighbours, open loop with 2 pF, device margins
 
 * ==============================================================================
 * ota_block.sp   OTA open-loop gain, phase and saturation margins
 * ==============================================================================
 
+* The OTA's neighbours are the project's own blocks, wired as in the core with
+* the core's route loads.
+.include ip/bias.spice
+.include ip/trimdac.spice
+.include ip/tgate.spice
+.include ip/latch.spice
+
+* ---- supply, reference and inputs --------------------------------------------
 vsupply   vdd      0        {vdd}
 iref_src  vdd      iref     10u
-
-xbias     vdd 0 iref vbn vbdac                   bias
-xdut      vdd 0 inp inn out vbn trimp trimn      ota
-cload     out      0        2p
-
-* ---- trim DAC at its normal-mode code ------------------------------------------
-* Code 100000 with th high puts 31 units on trimp and 32.5 on trimn. The unit is
-* Ibranch/64 of the bias block (about 74 nA at tt). The capacitors stand for the
-* switch drains and the DAC rail.
-itrimp    trimp    0        2.3u
-itrimn    trimn    0        2.4u
-cdacp     trimp    0        10f
-cdacn     trimn    0        10f
-
-* ---- input through the bench source impedance ---------------------------------
 vvin      vin_src  0        0.8
 rvin      vin_src  inp      1k
+vvcm      vcm_src  0        0.8
+rvcm      vcm_src  vcm      1k
+
+* ---- normal mode: code 100000, th high, S_fb closed, latch idle --------------
+vt5       t5       0        {vdd}
+vt4       t4       0        0
+vt3       t3       0        0
+vt2       t2       0        0
+vt1       t1       0        0
+vt0       t0       0        0
+vth       th       0        {vdd}
+vclose    close_fb 0        {vdd}
+vfire     fire     0        0
+
+* ---- blocks ------------------------------------------------------------------
+xbias     vdd 0 iref vbn vbdac                            bias
+xdut      vdd 0 inp inn out vbn trimp trimn               ota
+xtrim     vdd 0 vbdac t0 t1 t2 t3 t4 t5 th trimp trimn    trimdac
+xs_fb     vdd 0 sense inn close_fb                        tgate
+xlatch    vdd 0 out vcm fire comp                         latch
+cload     out      0        2p
+ccomp     comp     0        5f
+
+* ---- route loads, as in the core ---------------------------------------------
+cw_trimp  trimp    0        15f
+cw_trimn  trimn    0        15f
+cw_inn    inn      0        10f
+cw_inp    inp      0        10f
+cw_sense  sense    0        20f
+cw_out    out      0        15f
+cw_vcm    vcm      0        20f
+cw_vbn    vbn      0        15f
+cw_vbdac  vbdac    0        20f
 
 * ---- loop break: 1 GH holds the DC point, 1 F brings the AC drive ------------
-* The 1.5 kOhm resistor stands for S_fb at slow, 1.08 V.
 lbreak    out      sense    1g
 cdrive    sense    drive    1
 vdrive    drive    0        dc 0 ac 1
-rfb       sense    inn      1.5k
 
 .control
 set filetype = binary

@@ -1,19 +1,18 @@
 mostly-null trimdac_block: bit currents, linearity, output conductance and saturation margins of the trim DAC
 
 * ==============================================================================
-* trimdac_block.sp   Trim DAC alone at DC, trim nodes held
+* trimdac_block.sp   Trim DAC on the bias block, trim nodes held
 * ==============================================================================
 
-.param iunit = 74n
+.include ip/bias.spice
 
-* ---- supply and unit bias ----------------------------------------------------------
-* The bench current feeds a diode of 64 unit fingers, as the bias block does,
-* at the bias block's 4.75 uA DAC branch (9.5/20 of the 10 uA reference).
+* ---- supply and bias block ---------------------------------------------------
 vsupply   vdd    0      {vdd}
-ibias     vdd    vbdac  {64*iunit}
-xdiode    vbdac  vbdac  0  0  sg13_lv_nmos w=19.2u l=40u ng=64 as=3.738p ad=3.648p ps=44.72u pd=43.52u
+iref_src  vdd    iref   10u
+xbias     vdd 0 iref vbn vbdac  bias
+cw_vbdac  vbdac  0      20f
 
-* ---- block ------------------------------------------------------------------------
+* ---- block -------------------------------------------------------------------
 vt0       t0     0      0
 vt1       t1     0      0
 vt2       t2     0      0
@@ -21,11 +20,11 @@ vt3       t3     0      0
 vt4       t4     0      0
 vt5       t5     0      0
 vth       th     0      0
-vtrimp    trimp  0      0.75
-vtrimn    trimn  0      0.75  ac 1
+vtrimp    trimp  0      {vdd - 0.4}
+vtrimn    trimn  0      {vdd - 0.4}  ac 1
 xdut      vdd 0 vbdac t0 t1 t2 t3 t4 t5 th trimp trimn  trimdac
 
-* ---- saturation replicas ----------------------------------------------------------
+* ---- saturation replicas -----------------------------------------------------
 * Each replica copies the terminal voltages of one array device, so its saturation
 * voltage is read from the bench and the figure holds on the extracted netlist,
 * whose devices are renamed. The half unit is two unit fingers in series and is
@@ -75,19 +74,28 @@ xch       xdut.steerh xdut.vcas xdut.sinkh  halfcascodecopy
 op
 let value = v(vdd)
 set supply = "$&value"
-let value = @ibias[dc] / 64
+* The ideal unit is the bias block's DAC diode current over its 64 fingers, in
+* the same draw, so the bit errors hold the array's own mismatch only. The
+* probe needs the bias block as a schematic.
+let value = @n.xbias.xmdac.nsg13_lv_nmos[ids] / 64
 set unit = "$&value"
 setplot const
 let iu_na = 1e9 * $unit
 print iu_na
 
-* ---- codes 0 to 63 as bit patterns ---------------------------------------------------
+* ---- codes 0 to 63 as bit patterns -------------------------------------------
 let code = vector(64)
 let weight = 2 ^ vector(6)
 let bits = vector(6)
 let ideal = weight * iu_na
 
-foreach level 0.45 0.75 1.05
+* The trim nodes sit at vdd less the mirror's VSG, 0.27 V to 0.49 V over the
+* corners and crossings (oppoint, vin 0.7 V to 0.9 V), so the levels follow the
+* supply and span VSG from 0.25 V to 0.55 V. The lowest comes first, where the
+* units and cascodes have least headroom.
+foreach drop 0.55 0.40 0.25
+  let value = $supply - $drop
+  set level = "$&value"
   alter vtrimp dc = $level
   alter vtrimn dc = $level
   echo "level = $level"

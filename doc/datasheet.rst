@@ -391,8 +391,86 @@ table.
 
 .. image:: ../flow/sar.png
 
-9. Open items
--------------
+9. Floorplan and route loads
+----------------------------
+
+The five blocks are placed as in the following sketch, so that the nets which
+set the poles stay short. The drawn OTA and trim DAC are shown at their drawn
+sizes, and the switches, the latch and the bias at estimated sizes.
+
+.. code-block:: text
+
+               vin   vcm   sense
+          +----------------------+  +----------------------------------+
+          | S_in  S_cm S_fb S_int|  | pins            PMOS: mirror, M6 |
+          |    about 40 x 20     |  |                 Rz, Cc           |
+          +----------------------+  |                                  |
+      +------------------+          |                                  |
+      | trimdac          |          | ota                              |
+      | 82.2 x 100.2     |          | 227.0 x 143.9                    |
+      +------------------+          | NMOS: pair, tail, M7             |
+      +-----------+ +-----------+   +----------------------------------+
+      | bias      | | latch     |
+      | about     | | about     |
+      | 60 x 50   | | 45 x 40   |
+      +-----------+ +-----------+
+
+The OTA's pins lie on its top edge at the left, so the switches sit above
+them and the trim DAC beside them. The latch, whose input capacitor takes
+most of its area, sits beside the bias below the DAC.
+
+Each net between blocks carries a wire load in the top level (ip/core.spice)
+from its route length, at 0.1 fF/um for a 0.5 um Metal3 route with its
+neighbours. The kit's nominal extraction rules give Metal3 12.0 aF/um2 and
+31.4 aF/um of fringe on each edge, 69 aF/um for the line alone. The lengths
+are about twice the pin-to-pin distance of the sketch, because the top-level
+routes must leave the pins sideways round the blocks, and they are given in
+the following table. The loads stay in the top level when the remaining
+blocks are drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 14 12
+
+   * - Net
+     - Route
+     - Length
+     - Load
+   * - trimp, trimn
+     - trim DAC to the OTA's mirror, side by side
+     - 150 um
+     - 15 fF each
+   * - inn
+     - S_fb and S_int to the input pair
+     - 100 um
+     - 10 fF
+   * - inp
+     - S_in and S_cm to the input pair
+     - 100 um
+     - 10 fF
+   * - sense
+     - load pin back to S_fb
+     - 200 um
+     - 20 fF
+   * - out
+     - OTA output to the latch
+     - 150 um
+     - 15 fF
+   * - vcm
+     - pin to S_cm, S_int and the latch
+     - 200 um
+     - 20 fF
+   * - vbn
+     - bias to the tail and M7
+     - 150 um
+     - 15 fF
+   * - vbdac
+     - bias to the DAC's unit gates
+     - 200 um
+     - 20 fF
+
+10. Open items
+--------------
 
 The following items stand open in the pending list, which CI prints.
 

@@ -66,6 +66,19 @@ corner, and the crossing corners are those of review/review.toml.
    (extracted). The UGF at -40 C stays about 1.95 times that at 125 C, so the
    hot UGF and the cold phase margin are traded against each other.
 
+1.7 Sizes of the ideal-bias sweep in the buffer
+   The sizes found by a sweep with ideal bias (tail 120 uA, pair 24 um x 3 um,
+   mirror 150 um x 0.75 um, M6 540 um x 0.45 um at 139 uA, Cc 1.9 pF, Rz
+   800 Ohm) gave 43 deg at slow_cold_bcs_high and an integration gain of 36 at
+   slow_hot in the buffer (loopgain and integrate, schematic). M6 at 139 uA
+   was far weaker than the mirror at its gate voltage, so the systematic
+   offset was about 3 mV, the open-loop output ran to about 1.0 V during
+   integration, and p2 fell with gm6 at 3.1 mS. The pair and mirror were
+   kept, the tail went to 80 uA, and M6 was sized so that VSG6 equals VSG3 at
+   the mirror current (360 um x 0.35 um, 171 uA at tt), with Rz lengthened to
+   5 um. The longer pair alone cost 12 deg at ss, -40 C through its gate
+   charge on inn.
+
 2. Trim DAC
 -----------
 
@@ -95,6 +108,24 @@ corner, and the crossing corners are those of review/review.toml.
    as a second cascode, and the array gives a few nS. In the buffer the trim
    nodes sit at 0.60 V or more at every corner (oppoint at slow), so no change
    was made. The miss of the budget stands in the pending list.
+
+2.4 Bias branch off its width ratio
+   The DAC branch (xmbr) is one finger against the reference diode's 4 um
+   fingers, and a 9.5 um finger carried 5.98 uA rather than the 4.75 uA of
+   the width ratio (operating point at tt), so the unit current was 94 nA,
+   not the 74 nA stated. The finger is now 10.5 um, read at 6.75 uA and
+   106 nA a unit at tt, which gives a step of 0.501 mV (trim_step, tt,
+   extracted).
+
+2.5 Unit headroom with the bias block feeding the DAC
+   With the bias block in place of the ideal branch current, trimdac_block
+   gives a unit saturation margin of 0.04 mV at slow and -0.24 mV at
+   slow_hot, and one of eight draws at slow has a unit 12 mV in triode,
+   with the trim nodes at their lowest bench level of vdd - 0.55 V. The
+   106 nA unit sits closer to its knee replica than the 74 nA unit did. In
+   the buffer the units keep +0.8 mV at slow and +6.4 mV at slow_hot and the
+   cascodes 66 mV or more (oppoint), and the worst DNL over eight draws is
+   0.134 LSB. No change was made, and the margin stands in the pending list.
 
 3. Latch
 --------
@@ -126,6 +157,16 @@ corner, and the crossing corners are those of review/review.toml.
    the cause is not found. A 32u/0.5u pair gave 2.9 mV and a longer
    cross-coupled pair gave 3.4 mV to 6.5 mV, so the 16u/1u pair was kept.
    The residual rows are met at fast with eight draws.
+
+3.5 Trip point in the buffer
+   With the OTA's output and the common-mode switches on its inputs, the
+   latch's nominal trip point is -2.4 mV at tt, -1.0 mV at slow and -4.2 mV
+   at fast (latch_offset, extracted OTA and trim DAC), against -0.3 mV,
+   +0.6 mV and -2.0 mV when the latch was driven through 1 kOhm and 2 pF.
+   The kickback is no longer equal on the two inputs (22 mV to 30 mV on out,
+   24 mV to 37 mV on vcm). Divided by the integration gain the trip point is
+   below 0.05 mV, so the latch was not changed, and the model takes the
+   in-circuit figures.
 
 4. Flow
 -------
@@ -188,3 +229,39 @@ corner, and the crossing corners are those of review/review.toml.
    decision a run takes 2.2 s and agrees with latch_block within its 0.4 mV
    resolution at tt, slow and fast. At 1 ns steps one draw at slow stopped
    with "timestep too small" 20 ns into a run, so the step is held to 0.5 ns.
+
+6.4 Latch bench in the buffer
+   Driven through the core, one latch_offset run took 75 s, so the model
+   bench, which runs it eleven times, passed its time limit. Every bisection
+   step solves the core's operating point with gmin stepping and a transient
+   with a lowered charge tolerance. The steps now stop 12 ns after fire, a
+   last run reads the kickback, eight steps resolve 0.3 mV, the charge
+   tolerance is the default (no time-step failure at slow with draws), and
+   the model runs on four workers. A run takes 30 s to 50 s and the model
+   bench 3.4 minutes at slow on an idle machine.
+
+6.5 Release time ignored by the command benches
+   The model's deck composer put signoff's parameters ahead of the deck's
+   own defaults, and ngspice keeps the last definition, so every calibrate
+   run with a moved t_release released reset at 6 us. The review run of
+   case 4 in the design review had therefore compared two releases at
+   6 us. The composer now drops a deck default that the header sets, with
+   its own test, and the run was repeated.
+
+6.6 Integration gain read from a small offset
+   calibrate worked out the integration gain from the first integration's
+   slope over the offset at the reset code, which is -50 uV at slow, so a
+   few uV of error moved the figure by about 8 %. The gain now comes from
+   the first two integrations, whose trial codes differ by at least one bit,
+   with the offset change taken from the draw's own bit steps (trim_step on
+   the same seed).
+
+7. Device charts
+----------------
+
+7.1 Device probes in the gm/ID deck
+   ngspice read a probe written as @n.$device.nsg13_lv_nmos[gm] as a
+   variable named device.nsg13_lv_nmos, so nothing was saved. The probes are
+   written out device by device, and the reading script accepts the three
+   spellings that the raw file gives the saved vectors.
+

@@ -12,8 +12,10 @@ xmd   iref   iref   vss    vss  sg13_lv_nmos w=20u   l=12u ng=5  as=4.4p   ad=4.
 xriso iref   vbn    vss         rppd w=1u l=2u b=0
 
 * ---- DAC branch ----
-* sets Iu = Ibranch/64 with 2*Iu = 0.5 mV * gm1 at typical (gm1 about 355 uS)
-xmbr  pbd    vbn    vss    vss  sg13_lv_nmos w=9.5u  l=12u ng=1  as=3.23p  ad=3.23p  ps=19.68u pd=19.68u
+* 6.75 uA at tt, not the 5.25 uA of the width ratio, because one 10.5u finger
+* does not scale from the diode's 4u fingers. Iu = Ibranch/64 = 106 nA sets a
+* trim step of 0.50 mV at typical.
+xmbr  pbd    vbn    vss    vss  sg13_lv_nmos w=10.5u l=12u ng=1  as=3.57p  ad=3.57p  ps=21.68u pd=21.68u
 * 1:1 PMOS mirror, L 2u for matching
 xmpd  pbd    pbd    vdd    vdd  sg13_lv_pmos w=8u    l=2u  ng=2  as=2.72p  ad=1.52p  ps=17.36u pd=8.76u
 xmpm  vbdac  pbd    vdd    vdd  sg13_lv_pmos w=8u    l=2u  ng=2  as=2.72p  ad=1.52p  ps=17.36u pd=8.76u

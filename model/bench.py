@@ -17,8 +17,10 @@ from model.blocks import Corner, need, run_deck
 PARTS = 10_000
 SEED = 20261225
 DRAWS = 10
-WORKERS = 2
+OFFSET_DRAWS = 40
+WORKERS = 4
 DRAW_SEEDS = range(101, 101 + DRAWS)
+OFFSET_SEEDS = range(101, 101 + OFFSET_DRAWS)
 PERIOD_S = 500e-9
 CONFIDENCE = 0.95
 BIT_NAMES = [f"bit{k}_mv" for k in range(buffer.BITS)]
@@ -26,8 +28,8 @@ ERROR_NAMES = [f"bit{k}_error_pct" for k in range(buffer.BITS)]
 
 
 def upper_sigma(values):
-    """Sample sigma raised to its upper confidence bound, since ten draws set
-    the tail of 10,000 parts."""
+    """Sample sigma raised to its upper confidence bound, since a few tens of
+    draws set the tail of 10,000 parts."""
     count = len(values)
     return float(np.std(values, ddof=1) * np.sqrt((count - 1) / stats.chi2.ppf(1 - CONFIDENCE, count - 1)))
 
@@ -63,30 +65,52 @@ def block_runs(corner):
     def run(deck, header, name):
         return run_deck(f"benches/{deck}.sp", os.path.join(folder, name), header, corner.netlist)
 
-    # ---- nominal devices -------------------------------------------------------
-    steps, zero, half, loop_gain = trim_figures(run("trim_step", nominal, "trim_step"))
-    gain, decision_zero = need(run("integrate", nominal, "integrate"),
-                               ["gain", "decision_zero_mv"], "integrate")
-    trip, kickback = need(run("latch_offset", nominal, "latch_offset"),
-                          ["offset_mv", "kick_out_mv"], "latch_offset")
-    run("noise", nominal, "noise")
-    noise = integrated_noise_mv(os.path.join(folder, "noise"))
+    def nominal_run(deck):
+        return run(deck, nominal, deck)
 
     # ---- mismatch draws --------------------------------------------------------
     # The DAC's bit errors are read with the trim nodes at 0.45 V, the first
-    # level of trimdac_block, where the cascodes have least headroom.
-    def draw(seed):
-        header = corner.header_for(seed=seed)
-        reset = need(run("offset_reset", header, f"offset_reset_{seed}"), ["reset_mv"],
-                     "offset_reset")[0]
-        errors = need(run("trimdac_block", header, f"trimdac_block_{seed}"), ERROR_NAMES,
-                      "trimdac_block", index=0)
-        trip = need(run("latch_offset", header, f"latch_offset_{seed}"), ["offset_mv"],
-                    "latch_offset")[0]
-        return reset, errors, trip
+    # level of trimdac_block, where the cascodes have least headroom. The raw
+    # offset is one operating point a draw, so it gets more draws than the
+    # transients to narrow its sigma's upper bound.
+    def reset_draw(seed):
+        return need(run("offset_reset", corner.header_for(seed=seed), f"offset_reset_{seed}"),
+                    ["reset_mv"], "offset_reset")[0]
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        resets, errors, trips = zip(*pool.map(draw, DRAW_SEEDS))
+    def dac_draw(seed):
+        return need(run("trimdac_block", corner.header_for(seed=seed), f"trimdac_block_{seed}"),
+                    ERROR_NAMES, "trimdac_block", index=0)
+
+    def latch_draw(seed):
+        return need(run("latch_offset", corner.header_for(seed=seed), f"latch_offset_{seed}"),
+                    ["offset_mv"], "latch_offset")[0]
+
+    # ---- all runs on the workers --------------------------------------------------
+    # The latch runs are the longest, so they are queued first and the workers
+    # finish together. A failed run cancels what is still queued.
+    pool = ThreadPoolExecutor(max_workers=WORKERS)
+    try:
+        latch_nominal = pool.submit(nominal_run, "latch_offset")
+        latch_draws = [pool.submit(latch_draw, seed) for seed in DRAW_SEEDS]
+        trim_nominal = pool.submit(nominal_run, "trim_step")
+        integrate_nominal = pool.submit(nominal_run, "integrate")
+        noise_nominal = pool.submit(nominal_run, "noise")
+        dac_draws = [pool.submit(dac_draw, seed) for seed in DRAW_SEEDS]
+        reset_draws = [pool.submit(reset_draw, seed) for seed in OFFSET_SEEDS]
+
+        trip, kickback = need(latch_nominal.result(), ["offset_mv", "kick_out_mv"],
+                              "latch_offset")
+        trips = [future.result() for future in latch_draws]
+        steps, zero, half, loop_gain = trim_figures(trim_nominal.result())
+        gain, decision_zero = need(integrate_nominal.result(), ["gain", "decision_zero_mv"],
+                                   "integrate")
+        noise_nominal.result()
+        noise = integrated_noise_mv(os.path.join(folder, "noise"))
+        errors = [future.result() for future in dac_draws]
+        resets = [future.result() for future in reset_draws]
+    finally:
+        pool.shutdown(cancel_futures=True)
+
     spread = np.array([upper_sigma(column) for column in np.array(errors).T]) / 100
     drawn = {
         "offset_sigma_drawn_mv": float(np.std(resets, ddof=1)),
@@ -145,12 +169,18 @@ def main():
         printed[f"bit{k}_step_mv"] = blocks.steps_mv[k]
 
     # ---- 10,000 parts at the corner --------------------------------------------------
-    rng = np.random.default_rng(SEED)
-    yield_pct, residual = buffer.calibration_yield(blocks, PARTS, rng)
+    parts = buffer.draw(blocks, PARTS, np.random.default_rng(SEED))
+    yield_pct, residual = buffer.parts_yield(parts, blocks)
     printed["yield_pct"] = yield_pct
     printed["residual_worst_mv"] = float(np.max(np.abs(residual)))
     printed["residual_999_mv"] = float(np.quantile(np.abs(residual), 0.999))
     write_column(os.path.join(corner.folder, "residuals.csv"), "residual_mv", [residual])
+
+    # ---- latch term over the same parts -----------------------------------------------
+    latch = np.abs(buffer.latch_term_mv(parts, blocks))
+    printed["latch_term_sigma_mv"] = blocks.trip_sigma_mv / (1 + blocks.gain)
+    printed["latch_term_999_mv"] = float(np.quantile(latch, 0.999))
+    printed["latch_term_worst_mv"] = float(np.max(latch))
 
     # ---- raw offset sweep about mid-scale -----------------------------------------
     raw_steps, swept = buffer.raw_sweep(blocks)
@@ -172,8 +202,10 @@ def main():
     print("note: decision_noise_mv is an estimate from .noise weighted by one integration "
           "period, because ngspice has no periodic noise analysis")
     print(f"note: the parts are drawn with each spread at its 95 % upper bound from {DRAWS} "
-          "draws (the *_drawn figures are the draws' own sigmas); drift_mv is the 99.9 % point "
-          "of 10,000 parts")
+          f"draws, {OFFSET_DRAWS} for the raw offset (the *_drawn figures are the draws' own "
+          "sigmas); drift_mv is the 99.9 % point of 10,000 parts")
+    print("note: latch_term_* is the latch trip point over 1 + G, the nominal trip included, "
+          "as 1 sigma, the 99.9 % point and the worst of the 10,000 parts")
 
 
 if __name__ == "__main__":

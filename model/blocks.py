@@ -11,6 +11,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.I)
 LIBRARY = re.compile(r"^(\.lib\s+\S+\s+)(\w+?)(_mismatch)?\s*$", re.I)
+PARAMETER = re.compile(r"^\s*\.param\s", re.I)
+ASSIGNED = re.compile(r"(\w+)\s*=")
 
 
 class BlockError(ValueError):
@@ -66,10 +68,25 @@ def inline(path, seen=()):
     return lines
 
 
+def assigned(line):
+    return {name.lower() for name in ASSIGNED.findall(line.split("$")[0])}
+
+
 def compose(deck, header, netlist):
-    """A runnable deck: title, header, cells, then the deck's own body."""
+    """A runnable deck: title, header, cells, then the deck's own body.
+
+    ngspice keeps the last .param of a name, so a default in the body that the
+    header also sets (signoff's --at) is dropped, or it would win."""
     body = inline(deck)
-    return "\n".join([body[0]] + header + [f".include {netlist}"] + body[1:]) + "\n"
+    given = set().union(*[assigned(line) for line in header if PARAMETER.match(line)])
+    kept = []
+    for line in body[1:]:
+        if PARAMETER.match(line) and assigned(line) & given:
+            if not assigned(line) <= given:
+                raise BlockError(f"{deck}: the header sets only part of '{line.strip()}'")
+            continue
+        kept.append(line)
+    return "\n".join([body[0]] + header + [f".include {netlist}"] + kept) + "\n"
 
 
 def run_deck(deck, folder, header, netlist, timeout=1200):

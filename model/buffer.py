@@ -105,12 +105,21 @@ def draw(blocks, count, rng):
     )
 
 
-def calibration_yield(blocks, count, rng):
-    """Share of parts, in %, whose residual ends within the limit, and the
-    residuals."""
-    parts = draw(blocks, count, rng)
+def parts_yield(parts, blocks):
+    """Share of the given parts, in %, whose residual ends within the limit,
+    and the residuals."""
     residual = residual_mv(parts, blocks, search(parts, blocks))
     return 100 * np.mean(np.abs(residual) <= LIMIT_MV), residual
+
+
+def calibration_yield(blocks, count, rng):
+    return parts_yield(draw(blocks, count, rng), blocks)
+
+
+def latch_term_mv(parts, blocks):
+    """Each part's latch trip point referred to the input through one
+    integration, as the search sees it."""
+    return parts.trip_mv / (1 + blocks.gain)
 
 
 # ---- raw offset sweep -----------------------------------------------------------

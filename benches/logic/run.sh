@@ -15,10 +15,10 @@ fail() {
     exit 1
 }
 
-# the one figure line of a log, exactly once
+# the one figure line of a log, exactly once, a count unless a pattern is given
 figure() {
-    local name=$1 log=$2 lines
-    lines=$(grep -E "^$name = [0-9]+\$" "$log" || true)
+    local name=$1 log=$2 value=${3:-[0-9]+} lines
+    lines=$(grep -E "^$name = $value\$" "$log" || true)
     [ -n "$lines" ] || fail "$log has no $name line" "$log"
     [ "$(printf '%s\n' "$lines" | wc -l)" -eq 1 ] || fail "$log has more than one $name line" "$log"
     printf '%s\n' "$lines"
@@ -48,6 +48,10 @@ timeout 300 vvp -n "$work/sar_reset.vvp" > "$work/sar_reset.log" 2>&1 \
 
 # ---- figures ------------------------------------------------------------------
 check_figure=$(figure failures "$work/sar_check.log")
+done_min_figure=$(figure done_cycles_min "$work/sar_check.log" '[0-9]+\.[0-9]+')
+done_max_figure=$(figure done_cycles_max "$work/sar_check.log" '[0-9]+\.[0-9]+')
 reset_figure=$(figure unknown_outputs "$work/sar_reset.log")
 echo "$check_figure"
+echo "$done_min_figure"
+echo "$done_max_figure"
 echo "$reset_figure"

@@ -160,6 +160,34 @@ module sar_check;
     end
 
     // ==========================================================================
+    // Done after release
+    // ==========================================================================
+
+    // periods from release to done, by release phase
+    real done_rise_ns = -1.0;
+    real done_min     = 1.0e9;
+    real done_max     = -1.0e9;
+    real phase_min    [PHASES];
+    real phase_max    [PHASES];
+    int  phase_runs   [PHASES];
+
+    always @(posedge done) done_rise_ns = $realtime;
+
+    task automatic record_done(input int phase, input real release_at_ns);
+        real periods = (done_rise_ns - release_at_ns) / PERIOD;
+
+        check(done_rise_ns > release_at_ns && periods <= DONE_LIMIT,
+              $sformatf("done %0.3f periods after release, limit %0d", periods, DONE_LIMIT));
+        if (done_rise_ns <= release_at_ns) return;
+
+        if (phase_runs[phase] == 0 || periods < phase_min[phase]) phase_min[phase] = periods;
+        if (phase_runs[phase] == 0 || periods > phase_max[phase]) phase_max[phase] = periods;
+        phase_runs[phase]++;
+        if (periods < done_min) done_min = periods;
+        if (periods > done_max) done_max = periods;
+    endtask
+
+    // ==========================================================================
     // Checks
     // ==========================================================================
 
@@ -215,16 +243,17 @@ module sar_check;
     // ==========================================================================
 
     // Reset is asserted after the edge given by assert_rising, held, released
-    // at release_ns after a rising edge, and the search walked to edge last.
-    // Only a walk to LAST judges the final code.
+    // at RELEASE_NS[phase] after a rising edge, and the search walked to edge
+    // last. Only a walk to LAST judges the final code and the time to done.
     task automatic calibrate(input real raw, input logic assert_rising, input real assert_ns,
-                             input int hold, input real release_ns, input int last);
+                             input int hold, input int phase, input int last);
         logic [5:0] reference    = RESET_CODE;
         logic [5:0] code_at_done = RESET_CODE;
         int         done_edge    = 0;
         int         fire_count   = 0;
         logic       fire_seen    = 1'b0;
         int         bit_index;
+        real        release_at_ns;
 
         raw_mv = raw;
 
@@ -242,7 +271,9 @@ module sar_check;
 
         // release
         @(posedge clk);
-        #(release_ns);
+        #(RELEASE_NS[phase]);
+        done_rise_ns  = -1.0;
+        release_at_ns = $realtime;
         rst_n = 1'b1;
         #(PROBE);
         check_interval(0, 1'b1, reference);
@@ -283,8 +314,7 @@ module sar_check;
               $sformatf("final trim %b, expected %b", trim, expected_code()));
         check(done_edge == DONE_PERIOD,
               $sformatf("done rose on falling edge %0d, expected %0d", done_edge, DONE_PERIOD));
-        check(done_edge != 0 && done_edge <= DONE_LIMIT,
-              $sformatf("done not high by falling edge %0d", DONE_LIMIT));
+        record_done(phase, release_at_ns);
         check(fire_count == 6, $sformatf("%0d fire pulses, expected 6", fire_count));
     endtask
 
@@ -328,10 +358,10 @@ module sar_check;
         for (int pass = abort ? 0 : 1; pass < 2; pass++)
             if (pass == 0)
                 calibrate(raw, index % 2 == 0, 19.0 + (index % 11) * 20.0, 1,
-                          RELEASE_NS[(index + 3) % PHASES], 1 + index % 17);
+                          (index + 3) % PHASES, 1 + index % 17);
             else
                 calibrate(raw, index % 3 == 0, 37.0 + (index % 5) * 41.0, 1 + index % 4,
-                          RELEASE_NS[index % PHASES], LAST);
+                          index % PHASES, LAST);
         case_index++;
     endtask
 
@@ -359,7 +389,16 @@ module sar_check;
             end
         end
 
+        for (int phase = 0; phase < PHASES; phase++) begin
+            check(phase_runs[phase] > 0, $sformatf("no full walk released %0.1f ns after a rising edge",
+                                                   RELEASE_NS[phase]));
+            $display("release %5.1f ns after a rising edge: done %6.3f to %6.3f periods after release, %0d runs",
+                     RELEASE_NS[phase], phase_min[phase], phase_max[phase], phase_runs[phase]);
+        end
+
         $display("%0d cases, %0d checks", case_index, checks);
+        $display("done_cycles_min = %0.3f", done_min);
+        $display("done_cycles_max = %0.3f", done_max);
         $display("failures = %0d", failures);
         $finish;
     end
