@@ -114,10 +114,10 @@ plots: $(PYENV)
 	$(PYTHON) doc/plots.py build/signoff/mostly_null doc
 
 # ---- sign-off ---------------------------------------------------------------------
-# every configuration, whole; the first failure does not stop the others
-# The configurations run side by side, because the drawn blocks' runs fill the
-# cores that the buffer's long calibrations leave idle near their end. Each log
-# is printed whole once all have finished.
+# Every configuration runs whole, side by side, because the drawn blocks' runs
+# fill the cores that the buffer's long calibrations leave idle near their
+# end. A failure does not stop the others, and each log is printed whole once
+# all have finished.
 signoff: $(SAR_SO) layout $(PYENV)
 	@mkdir -p build/signoff && rm -f build/signoff/*.status
 	@printf '%s\n' $(CONFIGS) | xargs -P 3 -I {} sh -c ' \

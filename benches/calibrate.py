@@ -57,8 +57,10 @@ def model_code(corner, figures):
                     corner.header_as_run(), corner.netlist)
     steps, _, half, loop_gain = trim_figures(draw)
     reset = need(draw, ["reset_mv"], "trim_step")[0]
+    # seven bisection steps put the trip point within 1 mV, about 0.02 steps
+    # once divided by the integration gain
     latch = run_deck("benches/latch_offset.sp", os.path.join(corner.folder, "latch_offset"),
-                     corner.header_for(), corner.netlist)
+                     corner.header_for() + [".param search_steps = 7"], corner.netlist)
     trip, kickback = need(latch, ["offset_mv", "kick_out_mv"], "latch_offset")
     before = need(figures, ["offset_before_mv"], "calibrate_post")[0]
     gain = integration_gain(figures, steps)

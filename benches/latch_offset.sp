@@ -14,6 +14,8 @@ mostly-null latch_offset: trip point and kickback of the comparator in the buffe
 
 .param t_open = 10n
 .param t_fire = 30n
+.param search_steps = 10
+.csparam search_steps = {search_steps}
 
 * ---- supply, reference and inputs through 1 kOhm -----------------------------
 vsupply   vdd      0     {vdd}
@@ -51,7 +53,7 @@ ccomp     comp  0  5f
 .control
 * ---- trip point --------------------------------------------------------------
 * below and above keep the out - vcm of the closest runs on either side. Ten
-* runs over 256 mV resolve 0.25 mV, a few uV at the input once divided by the
+* steps over 256 mV resolve 0.25 mV, a few uV at the input once divided by the
 * integration gain. The range is wide because the open OTA integrates its own
 * offset for 20 ns before fire, which moves out by up to 80 mV at 16 mV of
 * offset.
@@ -60,7 +62,7 @@ let high = 128m
 let below = -1
 let above = 1
 let runs = 0
-while runs < 10
+while runs < search_steps
   let middle = (low + high) / 2
   let level = 0.8 + middle
   alter vvin dc = $&level
@@ -79,8 +81,8 @@ while runs < 10
   let runs = runs + 1
 end
 
-* A bracket wider than 1 mV means every run fell on one side.
-if above - below < 1m
+* The bracket stays at its 2 V start where every run fell on one side.
+if above - below < 0.1
   let offset_mv = 1000 * (above + below) / 2
   let bracket_uv = 1e6 * (above - below)
   echo "offset_mv = $&offset_mv"
@@ -92,7 +94,9 @@ end
 * ---- kickback at the fire edge onto out and vcm ------------------------------
 * Out drifts with the OTA's own offset while the loop is open, so the slope over
 * the 4 ns before the edge is taken off before the largest excursion within
-* 40 ns is read.
+* 40 ns is read. This longer run stopped once with "timestep too small" at
+* slow, so it takes the lower charge tolerance that the latch alone needed.
+option chgtol = 1e-16
 tran 1n 71n 0 0.5n
 meas tran out_early find v(out) at = 25n
 meas tran out_before find v(out) at = 29n

@@ -18,7 +18,7 @@ an NMOS load, rppd Rz and cap_cmim Cc) runs as a follower. A 6-bit steering
 current DAC in the mirror load corrects the offset. At start-up a SAR search
 sets the code, two clock periods a bit. For each bit the loop is opened with
 both inputs at the 0.8 V common mode, the offset is integrated on Cc for one
-500 ns period, which multiplies it by gm1·T/Cc (about 100), and a StrongARM
+500 ns period, which multiplies it by gm1·T/Cc (about 120), and a StrongARM
 latch reads the sign of the output against the common mode. A half-unit DAC
 cell switched by done centres the final error within half a step.
 
@@ -373,8 +373,8 @@ table.
      - Area
      - Checks
    * - ota
-     - 213.7 um x 163.4 um
-     - 34,914 um2
+     - 227.0 um x 143.9 um
+     - 32,660 um2
      - DRC, LVS (signoff/ota.toml)
    * - trimdac
      - 82.2 um x 100.2 um
@@ -469,7 +469,22 @@ blocks are drawn.
      - 200 um
      - 20 fF
 
-10. Open items
+10. Device charts
+-----------------
+
+The devices are sized from gm/ID charts of the kit's lv transistors, swept
+over VGS for lengths from 0.13 um to 40 um and drain voltages from 0.15 V to
+0.6 V (``make gmid``, benches/gmid.sp, at the locked corners and at ss and ff
+with 1.08 V and 125 C). The chart at tt is shown in the following figure, and
+the figures at the sizes of the netlists are given in the table below it
+(gm/ID charts at tt and at ss, 1.08 V, 125 C, current density of each device
+at tt).
+
+.. image:: gmid.png
+
+@GMID_TABLE@
+
+11. Open items
 --------------
 
 The following items stand open in the pending list, which CI prints.

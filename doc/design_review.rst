@@ -313,10 +313,13 @@ own corners runs at both.
 The dc_gain row is missed at a 1.08 V supply with vin 0.9 V, and at slow with
 vin 0.8 V. With out at 0.9 V and vdd at 1.08 V, M6 has 0.18 V across it, and
 M2's drain sits so close to its tail that its gm/gds reads 22 or less at any
-L and gm/ID that keeps it saturated there. Single-device operating points of
-the kit's models give the PMOS a gm/gds of 31 to 57 at gm/ID 16 to 24 with
-0.18 V across it. The first stage then gives about 19 and the second 40 to 55,
-which is 59 dB at most. A bound run with M6 at 800 um / 1 um (4.6 pF of gate),
+L and gm/ID that keeps it saturated there. The gm/ID charts (``make gmid``,
+benches/gmid.sp at the pair's and M6's current densities) give M2 at
+16 um / 2 um a gm/gds of 17 with 0.2 V across it and 29 with 0.33 V at tt,
+and 4.9 and 24 at ss, 1.08 V, 125 C, where 0.2 V leaves it in triode. M6 at
+0.35 um gives 36 with 0.18 V across it at tt and 28 at ss, 1.08 V, 125 C
+(29 at L 0.45 um). The two stages then give at most about 20 and 30 to 40,
+which is 56 dB to 59 dB. A bound run with M6 at 800 um / 1 um (4.6 pF of gate),
 M7 at L 24 um and the mirror at L 0.7 um reached 59.0 dB at slow and 52.2 dB
 at ss, 1.08 V, 125 C with a phase margin of 19 deg. The pair's threshold does
 rise at short L (0.47 V at 0.13 um against 0.21 V at 2 um, at ss and 125 C),
@@ -496,8 +499,101 @@ the worst UGF and the worst phase margin over the corners and crossings run.
      - 57.1
      - final
 
-The UGF at -40 C stays about 1.95 times the UGF at 125 C for every pair
-tried, because the tail current is mirrored from a reference that does not
+The third round re-centred the OTA for margin once the route loads of the
+floorplan were in the top level, and is listed in the following table. The
+phase margin is at slow_cold_bcs_high, the integration gain (integrate) and
+the UGF at ss, 1.08 V, 125 C, all on the schematic, and each change is made on
+the row named in it. Re-centring cost 1.3 dB to 1.7 dB of DC gain at tt, and
+no change raised the gain without costing margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - No.
+     - Change
+     - PM (deg)
+     - Integration gain
+     - UGF (MHz)
+     - Outcome
+   * - 23
+     - Landed OTA with the route loads (tail 62 uA, M6 540 um / 0.45 um, Rz
+       1 um x 2 um)
+     - 59.3
+     - 65.8
+     - 20.7
+     - starting point, 56.2 deg extracted
+   * - 24
+     - Sizes of an ideal-bias sweep: tail 120 uA, pair 24 um / 3 um, mirror
+       150 um / 0.75 um, M6 540 um / 0.45 um at 139 uA, Cc 1.9 pF, Rz
+       800 Ohm
+     - 43.1
+     - 35.7
+     - 22.8
+     - rejected, systematic offset near 3 mV (Design failures, entry 1.7)
+   * - 25
+     - 23 with Rz 1.5 um, 2.5 um and 3 um
+     - 57.7, 60.8, 62.3
+     -
+     -
+     - Rz alone
+   * - 26
+     - 23 with M6 at L 0.35 um
+     - 63.0
+     -
+     -
+     - kept
+   * - 27
+     - M6 480 um / 0.3 um, Rz 3.5 um, tail 38 fingers
+     - 67.7
+     - 71.5
+     - 24.1
+     - rejected, gain at tt
+   * - 28
+     - M6 360 um / 0.35 um, M7 80 fingers, tail 40 fingers, Rz 4 um
+     - 67.4
+     - 76.3
+     - 25.5
+     - kept
+   * - 29
+     - 28 with the pair at 24 um / 3 um
+     - 55.4
+     -
+     -
+     - rejected, gate charge on inn
+   * - 30
+     - 28 with M6 400 um, or at L 0.45 um, or the mirror at L 0.6 um
+     - 65.1, 60.5, 63.6
+     - 75.1
+     -
+     - rejected, +0.55 dB at tt for L 0.45 um
+   * - 31
+     - 28 with Rz 5 um and 6 um
+     - 68.2, 70.6
+     -
+     -
+     - 5 um kept
+   * - 32
+     - 31 with Rz 5 um and the DAC branch at 10.5 um (final)
+     - 64.5 extracted
+     - 77.0
+     - 25.7 extracted
+     - final
+   * - 33
+     - 32 with the pair at 20 um and 24 um wide
+     - 63.6, 59.4
+     -
+     -
+     - rejected
+
+The final OTA gives 53.2 dB at slow, 58.6 dB at tt and 48.7 dB at ss, 1.08 V,
+125 C with vin 0.9 V (openloop, extracted), against 55.3 dB, 60.3 dB and
+50.6 dB before. The tail has 5 mV of saturation margin at ss, 1.08 V, 125 C
+with vin 0.7 V (ota_block, schematic). A 20 um pair would give it 32 mV at a
+cost of 4.5 deg, so it was left.
+
+The UGF at -40 C stays 1.9 to 1.95 times the UGF at 125 C for every pair
+tried (47.9 MHz at slow against 25.7 MHz at ss, 1.08 V, 125 C for the final
+OTA), because the tail current is mirrored from a reference that does not
 follow temperature. That ratio ties the hot UGF to the cold phase margin.
 
 5. Calibration model
@@ -586,3 +682,128 @@ which a latch offset near 6 mV would explain through the gain of 87, and
 slow draw 7 ended one code low as well. The model takes the trip point of the
 corner's nominal latch, because the draw's own latch offset is not measured
 in calibrate.
+
+6. Review of the built buffer
+-----------------------------
+
+With the specification built, the landed netlists, benches, model and run
+logs were read again as at a design review, CI was run on a clean clone, and
+the cases below were simulated. The table gives each finding with its fix and
+the run that now covers it. The OTA and trim DAC are extracted in every run
+named here unless the row says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - 16
+     - ``make demo`` on a fresh clone stopped at the missing layout of the
+       OTA, because the target built the SAR library only, and the Python
+       packages came from .ci/run alone.
+     - medium
+     - The demo builds the SAR library, both layouts and a Python
+       environment under build/, which ``make check`` uses as well. .ci/run
+       installs the system packages and runs ``make demo``, then
+       ``make check``.
+     - .ci/run on a clean clone with an empty HOME: @CI_DEMO@
+   * - 17
+     - ip/core.spice loaded none of the nets between blocks. With 30 fF on
+       trimp and trimn and 20 fF on inn the phase margin at
+       slow_cold_bcs_high fell from 56.8 deg to 55.9 deg.
+     - high
+     - Floorplan (Datasheet, section 9) and a wire load on each of the nine
+       nets between blocks, from its route length at 0.1 fF/um. The OTA was
+       re-centred with the loads in place (section 4, third table): tail
+       80 uA, M6 360 um / 0.35 um, Rz 1.35 kOhm.
+     - loopgain with the loads and the old OTA: 56.2 deg at
+       slow_cold_bcs_high. With the re-centred OTA, sign-off run:
+       @PM@. The crossings are in section 3.
+   * - 18
+     - The block benches drove the OTA from ideal sinks and an ideal bias
+       current, held the DAC's trim nodes at levels the buffer cannot reach
+       (1.05 V), and drove the latch through 1 kOhm and 2 pF, so the model's
+       DAC and latch figures were not those of the buffer.
+     - medium
+     - ota_alone and ota_block instantiate the bias block, the trim DAC at
+       code 100000 with th high, S_fb and the latch. trimdac_block is fed by
+       the bias block and holds the trim nodes at vdd - 0.55 V, - 0.40 V and
+       - 0.25 V, which span the levels read by oppoint at the locked corners
+       and the hot low-supply crossings (vdd - 0.49 V to vdd - 0.27 V).
+       latch_offset drives the latch from the OTA's output and from vcm with
+       the common-mode switches, in the state of a decision.
+     - ota_alone (signoff/ota.toml): @OTA_ALONE@. trimdac_block
+       (signoff/trimdac.toml): worst DNL @DNL@. latch_offset: trip point
+       -2.3 mV at tt, -1.0 mV at slow and -4.2 mV at fast in the buffer,
+       against -0.3 mV, +0.6 mV and -2.0 mV alone (Design failures,
+       entry 3.5). The unit current read through the bias block is 106 nA,
+       not the 74 nA that the documents gave (entry 2.4).
+   * - 19
+     - The netlist comments gave the pair gm/ID 11.5 and gm1 about 355 uS,
+       where the trim step and the integration gain gave about 285 uS.
+     - medium
+     - Every gm and gm/ID beside a device is now read from an operating
+       point print (review oppoint and the device probes of ota_block), and
+       the gm/ID charts (case 21) give the device figures.
+     - Operating point at tt (schematic): gm1 416 uS at 40 uA a side
+       (gm/ID 10.4), gm6 3.4 mS at 171 uA. The step 2 Iu / gm1 with Iu of
+       106 nA gives 0.51 mV, and trim_step reads 0.50 mV at tt.
+   * - 20
+     - The latch term was stated at 1 sigma as a bound (0.08 mV at most),
+       while the model's worst of 10,000 parts at fast was 0.90 mV, and no
+       model run existed at 1.08 V and 125 C.
+     - medium
+     - The model prints the latch term (trip point over 1 + G) at 1 sigma,
+       at the 99.9 % point and at the worst of its 10,000 parts, and runs at
+       ss and ff with 1.08 V and 125 C (``make model-hot``). The re-centred
+       OTA raised G at ss, 1.08 V, 125 C from 68.6 to about 80.
+     - Model bench (section 5): @LATCH_TAIL@
+   * - 21
+     - No gm/ID chart existed, and the DC gain analysis of section 4 rested
+       on single-device points whose decks were not kept.
+     - medium
+     - benches/gmid.sp sweeps both lv devices over VGS for L from 0.13 um
+       to 40 um and VDS from 0.15 V to 0.6 V, and benches/gmid_post.py prints
+       ID/W, gm/ID, gm/gds, fT and VDSsat at the sizes of the netlists and
+       draws the datasheet's chart (``make gmid``).
+     - ``make gmid`` at tt, slow, fast and the two hot low-supply crossings.
+       Section 4 cites it for the DC gain.
+   * - 22
+     - Reset was released at one phase of the clock in every run, so done
+       was shown for one release phase.
+     - low
+     - The logic bench releases reset at seven phases of the period and
+       checks done against 16 periods at each, and ``make release-phase``
+       runs calibrate with the release moved.
+     - Logic bench (sign-off run): done 13.50 to 14.50 periods after
+       release over the phases, no failure. ``make release-phase``:
+       @RELEASE@
+   * - 23
+     - The model raised each spread to its 95 % bound from ten draws, which
+       multiplies sigma by 1.65, and drew the drift row's parts from it.
+     - medium
+     - offset_reset, one operating point a draw, now has 40 draws, which
+       brings the factor to 1.23. The DAC and latch draws stay at ten,
+       because each is a transient or a sweep.
+     - Model bench at tt: raw offset sigma 1.19 mV drawn and 1.47 mV at its
+       bound, against 1.12 mV and 1.85 mV before. The drift row reads
+       @DRIFT@.
+   * - 24
+     - calibrate divided the first integration's slope by the offset at the
+       reset code, which is -50 uV at slow, so a few uV of error moved the
+       printed integration gain by about 8 %.
+     - low
+     - The gain is taken from the first two integrations, whose codes
+       differ by at least one bit, with the offset change from the draw's
+       own bit steps (Design failures, entry 6.6).
+     - calibrate at tt, nominal part: 122.5, against 116.3 from the model's
+       integrate run. Sign-off run: @GAIN@.
+
+A third reading found that the model's deck composer let the deck's own
+default of a parameter override the one that signoff sets, so the review run
+of case 4 had released reset at 6 us twice (Design failures, entry 6.5). It
+was repeated (case 4).

@@ -19,6 +19,7 @@ SEED = 20261225
 DRAWS = 10
 OFFSET_DRAWS = 40
 WORKERS = 4
+DRAW_SEARCH_STEPS = 7
 DRAW_SEEDS = range(101, 101 + DRAWS)
 OFFSET_SEEDS = range(101, 101 + OFFSET_DRAWS)
 PERIOD_S = 500e-9
@@ -81,8 +82,11 @@ def block_runs(corner):
         return need(run("trimdac_block", corner.header_for(seed=seed), f"trimdac_block_{seed}"),
                     ERROR_NAMES, "trimdac_block", index=0)
 
+    # Seven bisection steps resolve 2 mV, which adds under 2 % to a latch
+    # sigma of 3 mV or more and saves a third of the latch runs' time.
     def latch_draw(seed):
-        return need(run("latch_offset", corner.header_for(seed=seed), f"latch_offset_{seed}"),
+        header = corner.header_for(seed=seed) + [f".param search_steps = {DRAW_SEARCH_STEPS}"]
+        return need(run("latch_offset", header, f"latch_offset_{seed}"),
                     ["offset_mv"], "latch_offset")[0]
 
     # ---- all runs on the workers --------------------------------------------------
