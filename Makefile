@@ -206,8 +206,8 @@ review-cpu: $(SAR_SO) $(GDS) $(PYENV)
 # The same two mismatch draws with reset released at 6 us and at 20 us must
 # end on the same codes.
 reset-late: $(SAR_SO) $(GDS) $(PYENV)
-	-signoff sim $(CONFIG) calibrate --corner tt --samples 2 --out build/review/reset_6us
-	-signoff sim $(CONFIG) calibrate --corner tt --samples 2 --at t_release=20u --out build/review/reset_20us
+	-signoff sim $(CONFIG) calibrate --corner tt --samples 2 -j 3 --out build/review/reset_6us
+	-signoff sim $(CONFIG) calibrate --corner tt --samples 2 -j 3 --at t_release=20u --out build/review/reset_20us
 	@status=0; for draw in nominal _sample_1 _sample_2; do \
 	    suffix=$${draw#nominal}; \
 	    early=$$(grep -h '^final_code' build/review/reset_6us/spec/calibrate/tt$$suffix/post.log); \
@@ -217,8 +217,9 @@ reset-late: $(SAR_SO) $(GDS) $(PYENV)
 	done; exit $$status
 
 # Calibrate with the nominal part and reset released at four phases of the
-# clock, which rises 250 ns into each period: 125 ns after a rising edge, 10 ns
-# before and after one, and 375 ns after. The sign-off's 6 us is a falling edge.
+# clock, whose 500 ns period rises 250 ns in: 125 ns before the rising edge at
+# 6.25 us, 10 ns before and after it, and 125 ns after it. The sign-off's 6 us
+# is a falling edge.
 RELEASE_TIMES := 6.125u 6.24u 6.26u 6.375u
 
 release-phase: $(SAR_SO) $(GDS) $(PYENV)

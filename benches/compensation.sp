@@ -6,7 +6,7 @@ mostly-null compensation: Rz and Cc of the OTA at the corner
 
 * same sizes as xrz and xcc in ip/ota.spice
 vrz       rz_top   0   dc 0.1
-xrz       rz_top   0   0   rppd      w=1u  l=2u b=0
+xrz       rz_top   0   0   rppd      w=1u  l=5u b=0
 vcc       cc_top   0   dc 0.5 ac 1
 xcc       cc_top   0       cap_cmim  w=31u l=31u
 

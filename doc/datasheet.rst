@@ -135,12 +135,12 @@ slow_cold_bcs_high (ss, 1.32 V, -40 C, bcs passives) and fast_hot_wcs (ff,
      - Run, netlist
    * - Residual offset, 8 draws at tt, slow and fast
      - <= 1.0 mV
-     - 0.398 mV
-     - fast, draw 7
+     - 0.350 mV
+     - fast, draw 3
      - calibrate, extracted
    * - Residual offset, nominal devices
      - <= 1.0 mV
-     - 0.207 mV
+     - 0.213 mV
      - slow
      - calibrate, extracted
    * - Done after reset release
@@ -150,43 +150,43 @@ slow_cold_bcs_high (ss, 1.32 V, -40 C, bcs passives) and fast_hot_wcs (ff,
      - calibrate, extracted
    * - Supply current, reference included
      - <= 300 uA
-     - 283.5 uA
+     - 282.4 uA
      - tt
      - calibrate, extracted
    * - Phase margin, 2 pF, vin 0.7 V to 0.9 V
      - >= 55 deg
-     - 56.8 deg
+     - 64.5 deg
      - slow_cold_bcs_high
      - loopgain, extracted
    * - Open-loop DC gain, vin 0.7 V to 0.9 V
      - >= 60 dB
-     - 55.3 dB
+     - 53.2 dB
      - slow, vin 0.9 V
      - openloop, extracted
    * - Unity-gain frequency, 2 pF
      - >= 20 MHz
-     - 22.6 MHz
+     - 28.8 MHz
      - fast_hot_wcs
      - openloop, extracted
    * - Unity-gain frequency at 1.08 V, 125 C
      - >= 20 MHz
-     - 20.6 MHz
+     - 25.7 MHz
      - ss
      - openloop, extracted
    * - Settling to 0.1 %, 0.7 V to 0.9 V and back
      - <= 200 ns
-     - 40.3 ns
-     - fast
+     - 33.8 ns
+     - fast_hot_wcs
      - settle, extracted
    * - Input noise at 100 kHz (estimate)
      - <= 25 nV/rtHz
-     - 43.8 nV/rtHz
+     - 44.0 nV/rtHz
      - fast
      - noise, extracted
    * - Model code against transistors
      - <= 1 LSB
-     - 1 LSB
-     - 4 of 29 runs
+     - @AGREE_DS@
+     - @AGREE_WHERE@
      - calibrate, model and extracted
    * - Calibration yield, 10,000 parts
      - >= 99.9 %
@@ -195,7 +195,7 @@ slow_cold_bcs_high (ss, 1.32 V, -40 C, bcs passives) and fast_hot_wcs (ff,
      - model
    * - Offset drift, 27 C to 125 C after a trim at 27 C (stretch)
      - <= 1.5 mV
-     - 1.77 mV
+     - 1.51 mV
      - tt, 99.9 % point
      - model
 
@@ -203,10 +203,11 @@ The plots of this datasheet are drawn from the same run by doc/plots.py
 (``make plots``), and the layout pictures by the layout scripts and
 flow/png.py.
 
-The DC gain misses its limit at a 1.08 V supply with vin at 0.9 V, where M6
-and the input pair have less than 0.2 V across them. It reads 60.3 dB at tt
-and 61.9 dB at fast, and 50.6 dB at ss, 1.08 V, 125 C. The input noise and
-the drift are stretch figures and miss theirs. Section 9 lists these items.
+The DC gain misses its limit with vin at 0.9 V, where M6 and the input pair
+have less than 0.2 V across them at a 1.08 V supply. It reads 58.6 dB at tt
+and 60.1 dB at fast, and 48.7 dB at ss, 1.08 V, 125 C. The input noise is a
+stretch figure and misses its limit, and so does the drift, at 1.51 mV
+against 1.5 mV. Section 11 lists these items.
 
 The loop gain of the follower at vin 0.8 V is shown in the following figure
 (loopgain, Tian's method, extracted).
@@ -261,15 +262,20 @@ the first integration starts at the third rising edge after release.
      - 0
      - final
 
-Done rises on the falling edge of the fourteenth period after reset release
-(14.0 periods at every corner, calibrate, extracted). rst_n must be held low
-for at least 5 us after vdd and iref have reached their final values, because
-the DAC's gate line charges from a 4.75 uA branch. The calibrate deck ramps
-both over 1 us and releases reset at 6 us. The same draws end on the same
-codes with reset released at 6 us and at 20 us (``make reset-late``, tt,
-extracted), and vbdac moves by less than 1 mV after release (vbdac_drift_mv
-of calibrate, 0.71 mV at most, fast draw 3). A calibration at tt is shown in the
-following figure (calibrate, nominal devices, extracted).
+Done rises on the falling edge of the fourteenth period after the first rising
+clock edge that the synchroniser takes, so the time from reset release to done
+depends on where in the period reset is released. It lies between 13.5 and
+14.5 periods over seven release phases (logic bench, RTL), and the transistors
+give 13.52 to 14.48 periods over four phases, with code 31 at each (``make
+release-phase``, tt, nominal part, extracted). With the sign-off's release at
+6 us it is 14.0 periods at every corner (calibrate, extracted). rst_n must be
+held low for at least 5 us after vdd and iref have reached their final values,
+because the DAC's gate line charges from a 6.75 uA branch. The calibrate deck
+ramps both over 1 us and releases reset at 6 us. Released at 20 us instead,
+the nominal part and two mismatch draws end on the same codes (``make
+reset-late``, tt), and vbdac moves by less than 1 mV after release
+(vbdac_drift_mv of calibrate, 0.73 mV at most). A calibration at tt is shown
+in the following figure (calibrate, nominal devices, extracted).
 
 .. image:: calibration.png
 
@@ -285,8 +291,8 @@ is read at the reset code 100000, whose net correction is a quarter step.
 The trim step is 2·Iu/gm1, and Iu is mirrored from the reference, so the step
 follows 1/gm1. The step (the full-scale change over 63) and the span from
 the reset code are given in the following table (trim_step, nominal devices,
-extracted OTA and trim DAC, the model bench's block runs of the sign-off run
-and of ``make model CORNER=fast``).
+extracted OTA and trim DAC, the model bench's block runs of the sign-off run,
+of ``make model CORNER=fast`` and of ``make model-hot``).
 
 .. list-table::
    :header-rows: 1
@@ -296,17 +302,20 @@ and of ``make model CORNER=fast``).
      - Step
      - Span from code 100000
    * - tt
-     - 0.518 mV
-     - -16.6 mV to +16.0 mV
+     - 0.501 mV
+     - -16.1 mV to +15.5 mV
    * - slow
-     - 0.434 mV
-     - -13.9 mV to +13.5 mV
+     - 0.424 mV
+     - -13.6 mV to +13.1 mV
    * - fast
-     - 0.660 mV
-     - -21.1 mV to +20.4 mV
-   * - tt at 125 C
-     - 0.659 mV
-     -
+     - 0.634 mV
+     - -20.3 mV to +19.6 mV
+   * - ss, 1.08 V, 125 C
+     - 0.632 mV
+     - -20.2 mV to +19.6 mV
+   * - ff, 1.08 V, 125 C
+     - 0.615 mV
+     - -19.7 mV to +19.1 mV
 
 7. Yield and drift
 ------------------
@@ -317,41 +326,55 @@ taken from block runs at that corner (design review, section 5). Every part
 runs the SAR search, with the latch term divided by the integration gain, and
 its residual is read with the half-unit cell switched. The results are given
 in the following table (model bench, block runs on the extracted OTA and
-trim DAC).
+trim DAC: the sign-off run at tt and slow, ``make model CORNER=fast`` and
+``make model-hot``). The latch term is the latch's trip point over 1 + G,
+given at the 99.9 % point and at the worst of the 10,000 parts.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14
 
-   * - Figure
-     - tt
-     - slow
-     - fast
-   * - Parts within 1 mV
-     - 100 %
-     - 100 %
-     - 100 %
-   * - Residual, 99.9 % point
-     - 0.48 mV
-     - 0.48 mV
-     - 0.67 mV
-   * - Residual, worst of 10,000
-     - 0.64 mV
-     - 0.61 mV
-     - 0.90 mV
-   * - Raw offset swept over 4 steps, worst
-     -
-     -
-     - 0.346 mV
-   * - Drift to 125 C after a trim at 27 C, 99.9 % point
-     - 1.77 mV
-     -
-     -
+   * - Corner
+     - Step, mean of the bit steps (mV)
+     - G
+     - Within 1 mV
+     - Residual, 99.9 % / worst (mV)
+     - Latch term, 99.9 % / worst (mV)
+   * - tt
+     - 0.502
+     - 116.3
+     - 100.00 %
+     - 0.430 / 0.508
+     - 0.169 / 0.205
+   * - slow
+     - 0.424
+     - 123.4
+     - 100.00 %
+     - 0.403 / 0.569
+     - 0.139 / 0.168
+   * - fast
+     - 0.635
+     - 100.2
+     - 100.00 %
+     - 0.565 / 0.724
+     - 0.269 / 0.325
+   * - ss, 1.08 V, 125 C
+     - 0.633
+     - 77.0
+     - 100.00 %
+     - 0.603 / 0.720
+     - 0.305 / 0.371
+   * - ff, 1.08 V, 125 C
+     - 0.616
+     - 91.3
+     - 100.00 %
+     - 0.620 / 0.714
+     - 0.348 / 0.425
 
 A part trimmed at 27 C drifts because the correction scales with 1/gm1 while
-the VT mismatch does not. The step grows from 0.518 mV to 0.659 mV, so a part
-with 4 mV of correction moves by about 1 mV. The residuals of the 10,000
-parts at slow are shown in the following figure (model).
+the VT mismatch does not. The step grows from 0.50 mV at 27 C to about
+0.63 mV at 125 C, so a part with 4 mV of correction moves by about 1 mV. The
+residuals of the 10,000 parts at slow are shown in the following figure
+(model).
 
 .. image:: model_residual.png
 
@@ -482,30 +505,93 @@ at tt).
 
 .. image:: gmid.png
 
-@GMID_TABLE@
+.. list-table::
+   :header-rows: 1
+   :widths: 22 24 8 14 14 14 14
+
+   * - Device
+     - Size, current by ratio
+     - VDS
+     - gm/ID (1/V)
+     - gm/gds
+     - fT
+     - VDSsat
+   * - M1, M2
+     - 16 um / 2 um, 40 uA
+     - 0.33 V
+     - 10.4, 7.7
+     - 29, 24
+     - 0.30, 0.23 GHz
+     - 185, 244 mV
+   * - M1, M2, out at 0.9 V
+     - as above
+     - 0.2 V
+     - 10.2, 7.0
+     - 17, 4.9
+     - 0.29, 0.18 GHz
+     - 188, 249 mV
+   * - M3, M4
+     - 100 um / 0.5 um, 40 uA
+     - 0.4 V
+     - 19.4, 15.6
+     - 109, 113
+     - 0.49, 0.42 GHz
+     - 125, 158 mV
+   * - M6
+     - 360 um / 0.35 um, 160 uA
+     - 0.3 V
+     - 20.2, 16.2
+     - 64, 64
+     - 1.04, 0.91 GHz
+     - 125, 157 mV
+   * - M6, out at 0.9 V
+     - as above
+     - 0.18 V
+     - 19.7, 15.9
+     - 36, 28
+     - 1.00, 0.87 GHz
+     - 126, 158 mV
+   * - M5
+     - 40 x 4 um / 12 um, 80 uA
+     - 0.2 V
+     - 9.6, 6.2
+     - 19, 3.6
+     - 8.5, 5.0 MHz
+     - 197, 266 mV
+   * - M7
+     - 80 x 4 um / 12 um, 160 uA
+     - 0.6 V
+     - 9.8, 7.2
+     - 67, 60
+     - 9.1, 6.9 MHz
+     - 192, 256 mV
+
+Each cell gives tt first and ss, 1.08 V, 125 C second. The chart uses a 5 um
+finger, so the DAC's 0.3 um unit, whose narrow-width effect it does not hold,
+is sized from its own operating point (trimdac_block) rather than from the
+chart.
 
 11. Open items
 --------------
 
 The following items stand open in the pending list, which CI prints.
 
-- The DC gain is 55.3 dB at slow with vin 0.9 V and 50.6 dB at 1.08 V,
+- The DC gain is 53.2 dB at slow with vin 0.9 V and 48.7 dB at 1.08 V,
   125 C, against 60 dB. With the 5T input stage and a PMOS common source at
-  1.08 V, M6 and the input pair run out of headroom there. Twenty-two sizings
-  are recorded in section 4 of the design review.
-- The input noise is 43.8 nV/rtHz at fast against the stretch limit of
+  1.08 V, M6 and the input pair run out of headroom there. Thirty-three
+  attempts are recorded in section 4 of the design review.
+- The input noise is 44.0 nV/rtHz at fast against the stretch limit of
   25 nV/rtHz.
-- The drift after a trim at 27 C is 1.77 mV at 125 C for the 99.9 % point,
+- The drift after a trim at 27 C is 1.51 mV at 125 C for the 99.9 % point,
   against the stretch limit of 1.5 mV.
-- Rz is 2.3/gm6 rather than near 1/gm6, because the drawn layout's
-  capacitance on the first-stage output took the phase margin below 55 deg
-  with Rz at 1.5/gm6.
-- The trim step is 0.5 mV at tt only (0.434 mV at slow, 0.660 mV at fast).
-- The plan's targets of a 60 deg phase margin, a 22 MHz UGF and an
-  integration gain of 70 at every crossing are missed by a few percent.
-- The DAC's unit current sigma (about 1.3 % at slow), the latch's offset
-  sigma (up to 6.4 mV at fast) and the DAC's output conductance exceed their
-  budgets. The residual is met regardless.
+- Rz is 4.6/gm6 rather than near 1/gm6, because the route loads and the drawn
+  layout's capacitance on the first-stage output need the zero well below
+  p2 for the phase margin at ss, -40 C with the fast corner's passives.
+- The trim step is 0.5 mV at tt only (0.424 mV at slow, 0.634 mV at fast).
+- The DAC's unit current sigma and the latch's offset sigma exceed their
+  budgets, the DAC's units sit on their saturation edge, and its output
+  conductance exceeds its budget with the trim nodes low. The residual is met
+  regardless.
 - The routed SAR is checked by the router but not by the kit's KLayout deck.
 - No script of the project measures LU.b and the wide-metal spacing rules,
   which the kit's deck checks in every sign-off run.

@@ -44,34 +44,35 @@ review/.
      - Phase margin near 53 deg once C1, the mirror doublet and the S_fb pole
        are counted.
      - high
-     - Tail and second stage raised (62 uA and about 190 uA at tt), M6 at
-       L 0.45 um so its gate is 1.2 pF, Cc 1.45 pF, Rz 2.3/gm6, S_fb at most
-       1.5 kOhm at slow.
+     - Tail and second stage raised (80 uA and 171 uA at tt), M6 at
+       360 um / 0.35 um so its gate is 0.58 pF, Cc 1.45 pF, Rz 4.6/gm6 with
+       the route loads in place (case 17), S_fb at most 1.5 kOhm at slow.
      - Run (``make review-fb-short``, extracted OTA and trim DAC): loopgain
-       at slow gives 65.5 deg with S_fb in the loop and 68.1 deg with S_fb
-       shorted, so the switch costs 2.6 deg. The passive crossings give
-       57.5 deg and 56.8 deg (section 3). S_fb reads 1.13 kOhm at slow
+       at slow gives 76.8 deg with S_fb in the loop and 80.6 deg with S_fb
+       shorted, so the switch costs 3.8 deg. The passive crossings give
+       65.2 deg and 64.5 deg (section 3). S_fb reads 1.13 kOhm at slow
        (tgate_block).
    * - 3
      - A mirror at gm/ID near 7 puts the diode node near 0.35 V at slow, and
        M1 enters triode at vin 0.9 V.
      - high
-     - Mirror at gm/ID 20, L 0.5 um.
-     - Run (``make review-op``, slow, and ota_block): every device of the OTA
+     - Mirror at gm/ID 19, L 0.5 um.
+     - Run (``make review-op``, slow, schematic): every device of the OTA
        and the bias is saturated at vin 0.7 V and 0.9 V. The least margins
-       (VDS - VDSsat) are M2 +36 mV and M1 +40 mV at vin 0.9 V, M6 +80 mV,
-       and the tail +91 mV at vin 0.7 V. The DC gain is still short at
+       (VDS - VDSsat) are M2 +31 mV and M1 +36 mV at vin 0.9 V, M6 +78 mV,
+       and the tail +74 mV at vin 0.7 V. The DC gain is still short at
        vin 0.9 V (section 4).
    * - 4
      - The DAC gate line charges slowly, so a search that starts early sees a
        low unit current.
      - high
-     - DAC bias branch of 3 uA or more (now 4.75 uA), supply and reference
+     - DAC bias branch of 3 uA or more (now 6.75 uA), supply and reference
        ramped over 1 us, reset released at 6 us.
-     - Run (``make reset-late``, tt, extracted OTA and trim DAC): the
-       nominal devices and two mismatch draws end on codes 31, 35 and 33 with
-       reset released at 6 us and at 20 us alike, with 81 unit gates on
-       vbdac.
+     - Run (``make reset-late``, tt, extracted OTA and trim DAC, repeated
+       after the composer's fix, Design failures, entry 6.5): the nominal
+       devices and two mismatch draws end on codes 31, 29 and 33 with reset
+       released at 6 us and at 20 us alike, and the nominal part's residual
+       is 0.1135 mV in both.
    * - 5
      - M6 leaves saturation with out at 0.9 V at 1.08 V and 125 C, which no
        locked corner shows.
@@ -79,41 +80,39 @@ review/.
      - M6 budgeted at 1.08 V and 125 C. The first cut's loss of gain there
        came from the input pair and the DAC cascodes, not from M6
        (section 2, case 10).
-     - ota_block at ss, 1.08 V, 125 C with vin 0.9 V: M6 +24 mV, M2 +18 mV,
-       every device saturated. openloop there gives 50.6 dB, which is short of
-       the limit and listed as pending (section 4). calibrate steps vin to
-       0.7 V and 0.9 V after done in every run of the sign-off run: no code
-       changes, and out follows within 0.45 mV at worst (fast, draw 7).
+     - ota_block at ss, 1.08 V, 125 C with vin 0.9 V (``make crossings``,
+       schematic): M6 +21 mV, M2 +18 mV, M1 +14 mV, every device saturated,
+       and the tail +5 mV at vin 0.7 V. openloop there gives 48.7 dB, which is
+       short of the limit and listed as pending (section 4). calibrate steps
+       vin to 0.7 V and 0.9 V after done in every run of the sign-off run:
+       no code changes, and out follows within 0.36 mV at worst.
    * - 6
      - The offset before trim includes the reset code's net correction of a
        quarter step, so it is not the raw offset.
      - medium
      - The calibrate record states the quarter step beside the figure.
-     - Run (``make review-op`` and ``make reset-late``): with nominal devices
-       at tt the DC follower reads a systematic offset of 0.0279 mV plus a
-       quarter step of 0.1284 mV, 0.1563 mV (schematic), and calibrate reads
-       0.1564 mV before trim (extracted OTA and trim DAC). At slow the two
-       read -0.0503 mV.
+     - Run (``make review-op`` and the sign-off run): with nominal devices
+       at tt the DC follower reads a systematic offset of 0.2007 mV plus a
+       quarter step of 0.1243 mV, 0.3250 mV (schematic), and calibrate reads
+       0.325 mV before trim (extracted OTA and trim DAC). At slow the two
+       read -0.039 mV.
    * - 7
      - The CPU time of the calibration run was never estimated.
      - medium
      - One calibrate run at slow with mismatch is timed.
      - Run (``make review-cpu``): three calibrate runs at slow (nominal and
-       two draws) took 250 s of user time on one core with the extracted OTA
-       and trim DAC, about 83 s each (84 s for all three on the schematic).
+       two draws) took 539 s of user time on one core with the extracted OTA
+       and trim DAC, about 180 s each, and 9 min 3 s of wall time while six
+       other runs shared the eight cores.
    * - 8
      - The settle term assumed an integration gain that falls to about 74 at
        ff, 125 C with the slow corner's Cc.
      - medium
      - Integration gain of 70 or more at every corner and crossing.
-     - calibrate prints the integration gain from the first integration's
-       slope, least over the nominal part and the draws: 101 at tt, 109 at
-       slow, 86 at fast, 73 at fast_hot_wcs and 135 at slow_cold_bcs_high
-       (sign-off run), 84 at ff, 1.08 V, 125 C (``make crossings``). The
-       model's integrate run gives 97.8, 104.9 and 83.8 at tt, slow and
-       fast. It reads 68.6 at ss, 1.08 V, 125 C, short of the plan's 70. The
-       residual there stays at 0.25 mV or less, because the latch offset
-       divided by 68 is below 0.1 mV.
+     - calibrate prints the integration gain from its first two
+       integrations (case 24), least over the nominal part and the draws:
+       @GAINS@. The residual at ss, 1.08 V, 125 C is 0.26 mV at worst
+       over the nominal part and two draws.
    * - 9
      - The four rows bound to the extracted layout (phase_margin, dc_gain,
        ugf, settling) were judged on the schematic, so layout capacitance on
@@ -124,11 +123,8 @@ review/.
        extracted in the same CI run, with the switches, latch and bias as
        schematics.
      - The sign-off run (``make signoff``) simulates the extracted OTA and
-       trim DAC. The phase margin reads 62.9 deg at tt, 65.5 deg at slow,
-       60.6 deg at fast and 56.8 deg at slow_cold_bcs_high, where the
-       layout's 0.1 pF on trimn cost 2.9 deg until Rz was lengthened
-       (Design failures, entry 1.5). The UGF reads 26.3 MHz at
-       fast and settling 40.3 ns at fast.
+       trim DAC. The phase margin reads 72.0 deg at tt, 76.8 deg at slow, 66.6 deg at fast, 64.5 deg at slow_cold_bcs_high and 76.3 deg at fast_hot_wcs. The UGF reads 28.8 MHz
+       at fast_hot_wcs and settling 33.8 ns there.
 
 2. Review of the first cut
 --------------------------
@@ -237,64 +233,65 @@ worst of the three calibrate runs.
      - Step (mV)
      - S_fb (kOhm)
    * - slow: ss, 1.08 V, -40 C
-     - 55.3
-     - 34.3
-     - 65.5
-     - 22.6
-     - 0.25
-     - 109
-     - 0.434
+     - 53.2
+     - 47.9
+     - 76.8
+     - 28.2
+     - 0.21
+     - 120.9
+     - 0.424
      - 1.13
    * - slow_hot: ss, 1.08 V, 125 C
-     - 50.6
-     - 20.6
-     - 66.9
-     - 35.2
-     - 0.25
-     - 68.6
-     - 0.655
+     - 48.7
+     - 25.7
+     - 75.1
+     - 36.5
+     - 0.26
+     - 74.4
+     - 0.632
      - 0.76
    * - fast_low_hot: ff, 1.08 V, 125 C
-     - 51.4
-     - 24.9
-     - 60.6
-     - 40.9
-     - 0.35
-     - 84.1
-     - 0.639
+     - 49.5
+     - 31.0
+     - 66.4
+     - 24.1
+     - 0.12
+     - 83.0
+     - 0.615
      - 0.38
    * - slow_cold_bcs: ss, 1.08 V, -40 C, passives bcs
-     - 55.3
-     - 39.6
-     - 57.5
-     - 27.9
-     - 0.25
-     - 129
-     - 0.434
+     - 53.2
+     - 52.1
+     - 65.2
+     - 20.7
+     - 0.21
+     - 131.3
+     - 0.424
      - 1.13
    * - slow_cold_bcs_high: ss, 1.32 V, -40 C, passives bcs
-     - 63.4
-     - 40.7
-     - 56.8
-     - 32.4
-     - 0.09
-     - 135
-     - 0.455
+     - 61.6
+     - 53.9
+     - 64.5
+     - 20.8
+     - 0.22
+     - 161
+     - 0.444
      - 1.35
    * - fast_hot_wcs: ff, 1.32 V, 125 C, passives wcs
-     - 61.9
-     - 22.6
-     - 67.2
-     - 33.7
-     - 0.22
-     - 72.8
-     - 0.660
+     - 60.1
+     - 28.8
+     - 76.3
+     - 33.8
+     - 0.11
+     - 86.8
+     - 0.634
      - 0.34
 
 Every block worked at every crossing. The latch's nominal trip point lies
 between -1.4 mV and +1.0 mV (latch_block, 0.4 mV resolution), and it decides
-within 2.6 ns. Rz reads 532 Ohm to 640 Ohm and Cc 1.30 pF to 1.59 pF over the
-crossings (compensation). Done rises 14.0 periods after reset release
+within 2.6 ns. Rz reads 1.22 kOhm to 1.51 kOhm and Cc 1.30 pF to 1.59 pF
+over the crossings (compensation, whose copy of the sizes had kept the old Rz
+of 1 um x 2 um until this run). Done rises 14.0 periods after reset release
 everywhere. The DC gain misses its limit at every crossing with a 1.08 V
 supply (section 4).
 
@@ -302,7 +299,7 @@ The cases that missed a row were kept in the sign-off configuration. The UGF
 and the DC gain at 1.08 V and 125 C are the rows ugf_hot_low and
 dc_gain_hot_low, run at slow and fast with that supply and temperature. The
 phase margin with ss devices and the fast corner's passives, which fell to
-54.3 deg on the extracted netlist before Rz was lengthened, is covered by the
+54.3 deg on the extracted netlist before Rz was first lengthened, is covered by the
 added corner slow_cold_bcs_high, and the UGF with ff devices and the slow
 corner's passives by the added corner fast_hot_wcs. Every row without its
 own corners runs at both.
@@ -606,65 +603,100 @@ the half step, the offset at code 000000 and the follower's loop gain,
 integrate for the integration gain and the decision offset of the open loop,
 latch_offset for the latch's trip point and kickback, and noise for the input
 density, weighted by one integration period. Ten mismatch draws of
-offset_reset, trimdac_block and latch_offset give the spreads, which the
-model raises to their 95 % upper bound before it draws 10,000 parts with a
-fixed seed. The results at the locked corners are given in the following
-table (``make model CORNER=...``, the same bench as the sign-off run).
+trimdac_block and latch_offset and forty of offset_reset give the spreads,
+which the model raises to their 95 % upper bound before it draws 10,000 parts
+with a fixed seed. The results are given in the following table (``make model
+CORNER=...`` at tt, slow and fast, the same bench as the sign-off run, and
+``make model-hot`` at ss and ff with 1.08 V and 125 C, corners slow_hot
+and fast_low_hot of review/review.toml). The latch term is the latch's trip point, the nominal
+trip included, over 1 + G.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14
+   :widths: 30 12 12 12 12 12
 
    * - Figure
      - tt
      - slow
      - fast
+     - ss, 1.08 V, 125 C
+     - ff, 1.08 V, 125 C
    * - Step, mean of the bit steps, mV
-     - 0.519
-     - 0.435
-     - 0.661
+     - 0.502
+     - 0.424
+     - 0.635
+     - 0.633
+     - 0.616
    * - Integration gain (integrate)
-     - 97.8
-     - 104.9
-     - 83.8
+     - 116.3
+     - 123.4
+     - 100.2
+     - 77.0
+     - 91.3
    * - Decision offset of the open loop, uV
-     - 3.5
-     - 4.2
-     - 3.3
+     - 3.2
+     - 4.8
+     - 1.8
+     - 3.8
+     - -3.8
    * - Raw offset sigma, drawn / upper bound, mV
-     - 1.12 / 1.85
-     - 1.13 / 1.86
-     - 1.14 / 1.87
+     - 1.19 / 1.47
+     - 1.18 / 1.45
+     - 1.24 / 1.52
+     - 1.25 / 1.54
+     - 1.23 / 1.52
    * - Unit current sigma, drawn / upper bound, %
-     - 1.07 / 1.76
-     - 1.31 / 2.15
-     - 0.88 / 1.45
+     - 1.73 / 2.84
+     - 2.07 / 3.41
+     - 1.48 / 2.43
+     - 1.82 / 2.99
+     - 1.47 / 2.42
    * - Latch trip point, nominal, mV
-     - -0.31
-     - 0.58
-     - -1.95
+     - -2.42
+     - -0.99
+     - -4.11
+     - -1.24
+     - -3.39
    * - Latch sigma, drawn / upper bound, mV
-     - 4.9 / 8.0
-     - 3.9 / 6.4
-     - 6.4 / 10.5
+     - 3.5 / 5.7
+     - 3.2 / 5.3
+     - 4.6 / 7.6
+     - 4.4 / 7.3
+     - 5.7 / 9.5
    * - Kickback onto out, mV
-     - 34.0
-     - 29.0
-     - 38.7
+     - 26.2
+     - 21.9
+     - 30.2
+     - 24.5
+     - 29.9
    * - Decision noise (.noise estimate), uV rms
      - 31
      - 27
      - 38
-   * - Parts within 1 mV, of 10,000
-     - 100 %
-     - 100 %
-     - 100 %
+     - 41
+     - 38
+   * - Parts within 1 mV, of 10,000, %
+     - 100.00
+     - 100.00
+     - 100.00
+     - 100.00
+     - 100.00
    * - Residual, 99.9 % point / worst, mV
-     - 0.48 / 0.64
-     - 0.48 / 0.61
-     - 0.67 / 0.90
+     - 0.430 / 0.508
+     - 0.403 / 0.569
+     - 0.565 / 0.724
+     - 0.603 / 0.720
+     - 0.620 / 0.714
+   * - Latch term, 99.9 % point / worst, mV
+     - 0.169 / 0.205
+     - 0.139 / 0.168
+     - 0.269 / 0.325
+     - 0.305 / 0.371
+     - 0.348 / 0.425
    * - Drift 27 C to 125 C, 99.9 % point / worst, mV
-     - 1.77 / 1.90
+     - 1.508 / 1.670
+     -
+     -
      -
      -
 
@@ -722,7 +754,7 @@ named here unless the row says schematic.
        80 uA, M6 360 um / 0.35 um, Rz 1.35 kOhm.
      - loopgain with the loads and the old OTA: 56.2 deg at
        slow_cold_bcs_high. With the re-centred OTA, sign-off run:
-       @PM@. The crossings are in section 3.
+       64.5. The crossings are in section 3.
    * - 18
      - The block benches drove the OTA from ideal sinks and an ideal bias
        current, held the DAC's trim nodes at levels the buffer cannot reach
@@ -736,8 +768,8 @@ named here unless the row says schematic.
        and the hot low-supply crossings (vdd - 0.49 V to vdd - 0.27 V).
        latch_offset drives the latch from the OTA's output and from vcm with
        the common-mode switches, in the state of a decision.
-     - ota_alone (signoff/ota.toml): @OTA_ALONE@. trimdac_block
-       (signoff/trimdac.toml): worst DNL @DNL@. latch_offset: trip point
+     - ota_alone (signoff/ota.toml): UGF 33.4 MHz at fast, the worst corner (49.5 MHz at slow), OTA extracted. trimdac_block
+       (signoff/trimdac.toml): worst DNL 0.134. latch_offset: trip point
        -2.3 mV at tt, -1.0 mV at slow and -4.2 mV at fast in the buffer,
        against -0.3 mV, +0.6 mV and -2.0 mV alone (Design failures,
        entry 3.5). The unit current read through the bias block is 106 nA,
@@ -760,8 +792,13 @@ named here unless the row says schematic.
      - The model prints the latch term (trip point over 1 + G) at 1 sigma,
        at the 99.9 % point and at the worst of its 10,000 parts, and runs at
        ss and ff with 1.08 V and 125 C (``make model-hot``). The re-centred
-       OTA raised G at ss, 1.08 V, 125 C from 68.6 to about 80.
-     - Model bench (section 5): @LATCH_TAIL@
+       OTA raised G at ss, 1.08 V, 125 C from 68.6 to 77.0 (integrate).
+     - Model bench (section 5): the latch term at the worst of 10,000
+       parts is 0.205 mV at tt, 0.168 mV at slow, 0.325 mV at fast, and
+       0.371 mV and 0.425 mV at ss and ff with 1.08 V and 125 C. The worst
+       residual is 0.724 mV (fast), 0.720 mV and 0.714 mV at the hot
+       low-supply crossings, below 0.8 mV at all five, with a yield of
+       100 %.
    * - 21
      - No gm/ID chart existed, and the DC gain analysis of section 4 rested
        on single-device points whose decks were not kept.
@@ -781,7 +818,9 @@ named here unless the row says schematic.
        runs calibrate with the release moved.
      - Logic bench (sign-off run): done 13.50 to 14.50 periods after
        release over the phases, no failure. ``make release-phase``:
-       @RELEASE@
+       13.75, 13.52, 14.48 and 14.25 periods with reset released 125 ns
+       before, 10 ns before, 10 ns after and 125 ns after a rising clock
+       edge, code 31 in each (tt, nominal part, extracted).
    * - 23
      - The model raised each spread to its 95 % bound from ten draws, which
        multiplies sigma by 1.65, and drew the drift row's parts from it.
@@ -791,7 +830,9 @@ named here unless the row says schematic.
        because each is a transient or a sweep.
      - Model bench at tt: raw offset sigma 1.19 mV drawn and 1.47 mV at its
        bound, against 1.12 mV and 1.85 mV before. The drift row reads
-       @DRIFT@.
+       1.508 mV at the 99.9 % point and 1.670 mV at the worst, against
+       1.77 mV and 1.90 mV before, still over the stretch limit of 1.5 mV
+       and listed as pending.
    * - 24
      - calibrate divided the first integration's slope by the offset at the
        reset code, which is -50 uV at slow, so a few uV of error moved the

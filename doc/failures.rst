@@ -79,6 +79,13 @@ corner, and the crossing corners are those of review/review.toml.
    5 um. The longer pair alone cost 12 deg at ss, -40 C through its gate
    charge on inn.
 
+1.8 Compensation bench behind the netlist
+   The compensation bench reads Rz and Cc from its own copy of their sizes,
+   and it still held the 1 um x 2 um rppd after Rz had been lengthened, so
+   the crossings reported 532 Ohm to 640 Ohm for an Rz of 1.22 kOhm to
+   1.51 kOhm. The copy now matches ip/ota.spice (compensation at tt and the
+   six crossings).
+
 2. Trim DAC
 -----------
 

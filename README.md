@@ -40,15 +40,17 @@ The blocks are listed in the following table. Each is one hand-written SPICE sub
 
 The SAR is placed and routed by the kit's OpenROAD flow (`flow/run.sh`, picture in `flow/sar.png`). The calibration model is `model/buffer.py`, whose parameters come from the block benches run at the same corner by `model/bench.py`.
 
-The main figures of the OTA at typical are given in the following table (ota_block at tt on the schematic for gm6, trimdac_block and trim_step at tt with the extracted OTA and trim DAC).
+The blocks are placed as the top level will be, and `ip/core.spice` loads every net between them with the capacitance of its route (0.1 fF/um of Metal3, 10 fF to 20 fF a net). The floorplan and the route lengths are given in section 9 of the datasheet.
+
+The main figures of the OTA at typical are given in the following table (operating point at tt on the schematic for gm1 and gm6, trim_step at tt with the extracted OTA and trim DAC, the model bench's block run of the sign-off run).
 
 | Quantity | Value |
 |---|---|
-| Tail, M7 | 31 and 90 unit fingers against the reference diode's 5, 62 uA and 180 uA by ratio |
-| gm6 | 3.93 mS |
-| Rz, Cc | 584 Ohm (2.3/gm6), 1.45 pF |
-| DAC unit current Iu | 74 nA, 64 units from a 4.75 uA branch |
-| Trim step, span from code 100000 | 0.518 mV, -16.6 mV to +16.0 mV |
+| Tail, M7 | 40 and 80 unit fingers against the reference diode's 5, 80 uA and 160 uA by ratio |
+| gm1, gm6 | 416 uS (gm/ID 10.4), 3.4 mS at 171 uA |
+| Rz, Cc | 1.35 kOhm (4.6/gm6), 1.45 pF |
+| DAC unit current Iu | 106 nA, 64 units from a 6.75 uA branch |
+| Trim step, span from code 100000 | 0.501 mV, -16.1 mV to +15.5 mV |
 
 ## 2. Results
 
@@ -56,21 +58,21 @@ The following table gives the figures of the last `make signoff`, the run that C
 
 | Row | Limit | Result | Corner | Netlist | State |
 |---|---|---|---|---|---|
-| Residual offset, 4 draws at tt | <= 1.0 mV | 0.151 mV | tt | OTA and DAC extracted | met |
-| Residual offset, nominal devices | <= 1.0 mV | 0.207 mV | slow | OTA and DAC extracted | met |
-| Residual offset, 8 draws at tt, slow, fast | <= 1.0 mV | 0.398 mV | fast | OTA and DAC extracted | met |
+| Residual offset, 4 draws at tt | <= 1.0 mV | 0.129 mV | tt | OTA and DAC extracted | met |
+| Residual offset, nominal devices | <= 1.0 mV | 0.213 mV | slow | OTA and DAC extracted | met |
+| Residual offset, 8 draws at tt, slow, fast | <= 1.0 mV | 0.350 mV | fast | OTA and DAC extracted | met |
 | Done after reset release | <= 16 cycles | 14.0 cycles | all | OTA and DAC extracted | met |
-| Follower phase margin, Tian, 2 pF, vin 0.7 V to 0.9 V | >= 55 deg | 56.8 deg (60.6 at the locked corners, fast) | slow_cold_bcs_high | OTA and DAC extracted | met |
-| Open-loop DC gain, vin 0.7 V to 0.9 V | >= 60 dB | 55.3 dB | slow, vin 0.9 V | OTA and DAC extracted | missed, out of reach |
-| Open-loop DC gain at 1.08 V, 125 C | >= 60 dB | 50.6 dB | ss, vin 0.9 V | OTA and DAC extracted | missed, out of reach |
-| Unity-gain frequency, 2 pF | >= 20 MHz | 22.6 MHz (26.3 at the locked corners, fast) | fast_hot_wcs | OTA and DAC extracted | met |
-| Unity-gain frequency at 1.08 V, 125 C | >= 20 MHz | 20.6 MHz | ss | OTA and DAC extracted | met |
-| 0.1 % settling, 0.7 V to 0.9 V and back | <= 200 ns | 40.3 ns | fast | OTA and DAC extracted | met |
-| Supply current, reference included | <= 300 uA | 283.5 uA | tt | OTA and DAC extracted | met |
-| Input noise at 100 kHz, .noise estimate (stretch) | <= 25 nV/rtHz | 43.8 nV/rtHz | fast | OTA and DAC extracted | missed |
+| Follower phase margin, Tian, 2 pF, vin 0.7 V to 0.9 V | >= 55 deg | 64.5 deg (66.6 at the locked corners, fast) | slow_cold_bcs_high | OTA and DAC extracted | met |
+| Open-loop DC gain, vin 0.7 V to 0.9 V | >= 60 dB | 53.2 dB | slow, vin 0.9 V | OTA and DAC extracted | missed, out of reach |
+| Open-loop DC gain at 1.08 V, 125 C | >= 60 dB | 48.7 dB | ss, vin 0.9 V | OTA and DAC extracted | missed, out of reach |
+| Unity-gain frequency, 2 pF | >= 20 MHz | 28.8 MHz (32.9 at the locked corners, fast) | fast_hot_wcs | OTA and DAC extracted | met |
+| Unity-gain frequency at 1.08 V, 125 C | >= 20 MHz | 25.7 MHz | ss | OTA and DAC extracted | met |
+| 0.1 % settling, 0.7 V to 0.9 V and back | <= 200 ns | 33.8 ns | fast_hot_wcs | OTA and DAC extracted | met |
+| Supply current, reference included | <= 300 uA | 282.4 uA | tt | OTA and DAC extracted | met |
+| Input noise at 100 kHz, .noise estimate (stretch) | <= 25 nV/rtHz | 44.0 nV/rtHz | fast | OTA and DAC extracted | missed |
 | Calibration yield, 10,000 parts | >= 99.9 % | 100 % | slow | model, block runs extracted | met |
-| Model against transistors, final code, 8 draws | <= 1 LSB | 1 LSB (4 of 29 runs, 0 in the others) | tt, slow, fast | model and OTA and DAC extracted | met |
-| Offset drift, 27 C to 125 C after a trim at 27 C (stretch) | <= 1.5 mV | 1.77 mV (99.9 % point of 10,000 parts) | tt | model, block runs extracted | missed |
+| Model against transistors, final code, 8 draws | <= 1 LSB | @AGREE@ | tt, slow, fast | model and OTA and DAC extracted | met |
+| Offset drift, 27 C to 125 C after a trim at 27 C (stretch) | <= 1.5 mV | 1.51 mV (99.9 % point of 10,000 parts) | tt | model, block runs extracted | missed |
 | SAR logic bench, failures | 0 | 0 | | RTL, Verilator | met |
 | SAR outputs unknown after reset | 0 | 0 | | RTL, Icarus | met |
 | SAR routing and antenna violations | 0 | 0 | | OpenROAD flow | met |
@@ -80,8 +82,8 @@ The datasheet (Datasheet, in `doc/`) gives the figures with their runs, the cali
 
 | Block | Area | Row | Limit | Result |
 |---|---|---|---|---|
-| ota | 213.7 um x 163.4 um, 34,914 um2 | UGF of the OTA alone with 2 pF, vin 0.8 V | >= 20 MHz | 26.6 MHz at fast |
-| trimdac | 82.2 um x 100.2 um, 8,244 um2 | worst DNL, 8 draws at each corner | <= 0.5 LSB | 0.287 LSB at slow |
+| ota | 227.0 um x 143.9 um, 32,660 um2 | UGF of the OTA with its bias block, trim DAC, S_fb and latch, 2 pF, vin 0.8 V | >= 20 MHz | 33.4 MHz at fast |
+| trimdac | 82.2 um x 100.2 um, 8,244 um2 | worst DNL fed by the bias block, 8 draws at each corner | <= 0.5 LSB | 0.134 LSB at slow |
 
 The DRC logs of both runs show that the kit's deck ran LU.b (substrate ties within 20 um of every N+ area) and the wide-metal spacing rules M1.e, M2.e to M5.e and TM2.bR, with no violation.
 
@@ -89,14 +91,15 @@ Open items, including the parts not built yet, are listed in `signoff/pending`, 
 
 ## 3. Trim step and span
 
-The trim step is 2·Iu/gm1, and Iu is mirrored from the temperature-flat reference, so the step follows 1/gm1. The specification's 0.5 mV steps over ±16 mV hold at typical only. The step and span at each corner are given in the following table (trim_step bench, nominal devices, extracted OTA and trim DAC: the model bench's block runs of the sign-off run at tt and slow, `make model CORNER=fast`, and `signoff sim review/review.toml trim_step --corner slow --at temp=125`). The span is the offset change from the reset code 100000 down to 000000 and up to 111111.
+The trim step is 2·Iu/gm1, and Iu is mirrored from the temperature-flat reference, so the step follows 1/gm1. The specification's 0.5 mV steps over ±16 mV hold at typical only. The step and span at each corner are given in the following table (trim_step bench, nominal devices, extracted OTA and trim DAC: the model bench's block runs of the sign-off run at tt and slow, of `make model CORNER=fast` and of `make model-hot`). The span is the offset change from the reset code 100000 down to 000000 and up to 111111.
 
 | Corner | Step | Span |
 |---|---|---|
-| tt | 0.518 mV | -16.6 mV to +16.0 mV |
-| slow | 0.434 mV | -13.9 mV to +13.5 mV |
-| fast | 0.660 mV | -21.1 mV to +20.4 mV |
-| ss, 1.08 V, 125 C | 0.655 mV | -21.0 mV to +20.3 mV |
+| tt | 0.501 mV | -16.1 mV to +15.5 mV |
+| slow | 0.424 mV | -13.6 mV to +13.1 mV |
+| fast | 0.634 mV | -20.3 mV to +19.6 mV |
+| ss, 1.08 V, 125 C | 0.632 mV | -20.2 mV to +19.6 mV |
+| ff, 1.08 V, 125 C | 0.615 mV | -19.7 mV to +19.1 mV |
 
 ## 4. Use
 
@@ -108,7 +111,7 @@ Pass the tests (the measurement code's pytest cases, then every sign-off configu
 
     make check
 
-`.ci/run` installs the Python packages in a fresh environment and calls `make check`. The SAR's own benches run with `make logic` (the self-checking Verilator bench and the Icarus reset test) and `make flow` (the kit's OpenROAD flow, then `make flow-png` for the picture in `flow/`). `make model CORNER=fast` runs the model bench at one corner, and `make plots` draws the datasheet's plots from the last `make signoff`. `make layout` writes the GDS of the drawn blocks under `build/layout/`, and `make layout-png` renews the pictures in `layout/`. The design review's one-off runs are `make review` (outside CI). Among them, `make blocks CORNER=slow` runs each block's shortest bench at one corner and `make crossings` runs the block benches and the buffer's benches at the crossings of `review/review.toml`.
+Both commands build what they need on a fresh clone: the SAR library for d_cosim, the layouts of the drawn blocks and a Python environment under `build/venv` with numpy, scipy, pytest and matplotlib, which every recipe puts first on PATH. `.ci/run` installs the system packages, checks that every tool is present, and runs `make demo`, then `make check`. The SAR's own benches run with `make logic` (the self-checking Verilator bench and the Icarus reset test) and `make flow` (the kit's OpenROAD flow, then `make flow-png` for the picture in `flow/`). `make model CORNER=fast` runs the model bench at one corner and `make model-hot` at ss and ff with 1.08 V and 125 C, `make gmid` draws the gm/ID charts of the lv devices, `make release-phase` runs calibrate with reset released at four phases of the clock, and `make plots` draws the datasheet's plots from the last `make signoff`. `make layout` writes the GDS of the drawn blocks under `build/layout/`, and `make layout-png` renews the pictures in `layout/`. The design review's one-off runs are `make review` (outside CI). Among them, `make blocks CORNER=slow` runs each block's shortest bench at one corner and `make crossings` runs the block benches and the buffer's benches at the crossings of `review/review.toml`.
 
 ## 5. Tools
 
