@@ -185,8 +185,8 @@ slow_cold_bcs_high (ss, 1.32 V, -40 C, bcs passives) and fast_hot_wcs (ff,
      - noise, extracted
    * - Model code against transistors
      - <= 1 LSB
-     - @AGREE_DS@
-     - @AGREE_WHERE@
+     - 1 LSB, 28 of 29 runs equal
+     - fast, draw 3
      - calibrate, model and extracted
    * - Calibration yield, 10,000 parts
      - >= 99.9 %

@@ -111,7 +111,11 @@ review/.
      - Integration gain of 70 or more at every corner and crossing.
      - calibrate prints the integration gain from its first two
        integrations (case 24), least over the nominal part and the draws:
-       @GAINS@. The residual at ss, 1.08 V, 125 C is 0.26 mV at worst
+       119.7 at tt, 120.9 at slow, 103.4 at fast,
+       162.9 at slow_cold_bcs_high and 87.5 at fast_hot_wcs (sign-off run,
+       eight draws at the locked corners), and 74.4 at ss, 1.08 V, 125 C and
+       83.0 at ff, 1.08 V, 125 C (``make crossings``, nominal part and two
+       draws). The residual at ss, 1.08 V, 125 C is 0.26 mV at worst
        over the nominal part and two draws.
    * - 9
      - The four rows bound to the extracted layout (phase_margin, dc_gain,
@@ -176,17 +180,18 @@ gives each failing case with its fix and the run that now covers it.
      - Out of reach with this topology at 1.08 V and vin 0.9 V, after the
        attempts of section 4. The new sizes give 55.3 dB there, 1.7 dB less,
        in exchange for case 11.
-     - openloop at slow, the sign-off run. Listed in the pending list with
-       the analysis.
+     - openloop at slow, the sign-off run: 53.2 dB after the re-centring
+       of section 6. Listed in the pending list with the analysis.
    * - 13
      - The trim step follows 1/gm1, so the specification's 0.5 mV steps and
        16 mV span hold at typical only.
      - medium
      - Accepted. The step and span are stated for each corner, and the
        difference stands in the pending list.
-     - trim_step (section 3): 0.518 mV at tt, 0.434 mV at slow, 0.655 mV at
-       ss, 1.08 V, 125 C and 0.660 mV at fast. The span from code 100000
-       down to 000000 is 13.9 mV at slow and 21.1 mV at fast.
+     - trim_step (section 3), after the re-centring of section 6: 0.501 mV
+       at tt, 0.424 mV at slow, 0.632 mV at ss, 1.08 V, 125 C and 0.634 mV
+       at fast. The span from code 100000 down to 000000 is 13.6 mV at slow
+       and 20.3 mV at fast.
    * - 14
      - Figures in the pending list did not match their runs (63.6 dB given as
        the worst at tt, where tt read 62.1 dB, and 35.3 nV/rtHz given for tt,
@@ -703,17 +708,16 @@ trip included, over 1 + G.
 The drift is computed where the corner itself sits at 27 C, so at tt alone.
 The kickback is gone after the half period of settling, because the closed
 follower's time constant is T/G. The agreement with the transistors is read
-by calibrate, which runs trim_step on the same netlist and seed after each
-calibration. The same seed gives the same draw, and the offset before trim
-read at DC matches the transient's record within 1 uV. Over the 24 draws
-and five nominal runs of the sign-off run the model's code equals the
-transistors' in 25 runs and differs by one in four. Slow draw 1 and fast
-draw 6 lie within 0.03 steps of a code boundary. Fast draw 7 ended one code
-low, where the transistors decided 0.1 steps (0.065 mV) below the boundary,
-which a latch offset near 6 mV would explain through the gain of 87, and
-slow draw 7 ended one code low as well. The model takes the trip point of the
-corner's nominal latch, because the draw's own latch offset is not measured
-in calibrate.
+by calibrate, which runs trim_step on the same netlist and seed, and
+latch_offset with the corner's nominal devices, after each calibration. The
+same seed gives the same draw, and the offset before trim read at DC matches
+the transient's record within 1 uV. Over the 24 draws and five nominal runs
+of the sign-off run the model's code equals the transistors' in 28 runs and
+differs by one in the other: fast draw 3, which the model places 0.03 steps
+beyond a code boundary and the transistors one code higher. Fast draw 8 and
+the nominal part at slow lie within 0.1 steps of a boundary and agree. The
+model takes the trip point of the corner's nominal latch, because the draw's
+own latch offset is not measured in calibrate.
 
 6. Review of the built buffer
 -----------------------------
@@ -742,7 +746,10 @@ named here unless the row says schematic.
        environment under build/, which ``make check`` uses as well. .ci/run
        installs the system packages and runs ``make demo``, then
        ``make check``.
-     - .ci/run on a clean clone with an empty HOME: @CI_DEMO@
+     - .ci/run on a clean clone with an empty HOME: ``make demo`` ended
+       with status 0 (0.325 mV before trim, code 31 (011111), 0.114 mV after,
+       done 14.0 periods), then ``make check`` ran, and the whole run took
+       23 min (1,377 s) on eight cores.
    * - 17
      - ip/core.spice loaded none of the nets between blocks. With 30 fF on
        trimp and trimn and 20 fF on inn the phase margin at
@@ -842,7 +849,8 @@ named here unless the row says schematic.
        differ by at least one bit, with the offset change from the draw's
        own bit steps (Design failures, entry 6.6).
      - calibrate at tt, nominal part: 122.5, against 116.3 from the model's
-       integrate run. Sign-off run: @GAIN@.
+       integrate run. Sign-off run: 122.5 for the nominal part at tt, and
+       119.7, 120.9 and 103.4 at least over each locked corner's nine runs.
 
 A third reading found that the model's deck composer let the deck's own
 default of a parameter override the one that signoff sets, so the review run

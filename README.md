@@ -71,7 +71,7 @@ The following table gives the figures of the last `make signoff`, the run that C
 | Supply current, reference included | <= 300 uA | 282.4 uA | tt | OTA and DAC extracted | met |
 | Input noise at 100 kHz, .noise estimate (stretch) | <= 25 nV/rtHz | 44.0 nV/rtHz | fast | OTA and DAC extracted | missed |
 | Calibration yield, 10,000 parts | >= 99.9 % | 100 % | slow | model, block runs extracted | met |
-| Model against transistors, final code, 8 draws | <= 1 LSB | @AGREE@ | tt, slow, fast | model and OTA and DAC extracted | met |
+| Model against transistors, final code, 8 draws | <= 1 LSB | 1 LSB at fast (28 of 29 runs equal) | tt, slow, fast | model and OTA and DAC extracted | met |
 | Offset drift, 27 C to 125 C after a trim at 27 C (stretch) | <= 1.5 mV | 1.51 mV (99.9 % point of 10,000 parts) | tt | model, block runs extracted | missed |
 | SAR logic bench, failures | 0 | 0 | | RTL, Verilator | met |
 | SAR outputs unknown after reset | 0 | 0 | | RTL, Icarus | met |
