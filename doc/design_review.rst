@@ -775,9 +775,11 @@ named here unless the row says schematic.
        and the hot low-supply crossings (vdd - 0.49 V to vdd - 0.27 V).
        latch_offset drives the latch from the OTA's output and from vcm with
        the common-mode switches, in the state of a decision.
-     - ota_alone (signoff/ota.toml): UGF 33.4 MHz at fast, the worst corner (49.5 MHz at slow), OTA extracted. trimdac_block
-       (signoff/trimdac.toml): worst DNL 0.134. latch_offset: trip point
-       -2.3 mV at tt, -1.0 mV at slow and -4.2 mV at fast in the buffer,
+     - ota_alone (signoff/ota.toml): UGF 33.4 MHz at fast, the worst
+       corner (49.5 MHz at slow), OTA extracted. trimdac_block
+       (signoff/trimdac.toml): worst DNL 0.134. latch_offset (model bench):
+       trip point -2.4 mV at tt, -1.0 mV at slow and -4.1 mV at fast in the
+       buffer,
        against -0.3 mV, +0.6 mV and -2.0 mV alone (Design failures,
        entry 3.5). The unit current read through the bias block is 106 nA,
        not the 74 nA that the documents gave (entry 2.4).

@@ -125,14 +125,15 @@ corner, and the crossing corners are those of review/review.toml.
    extracted).
 
 2.5 Unit headroom with the bias block feeding the DAC
-   With the bias block in place of the ideal branch current, trimdac_block
-   gives a unit saturation margin of 0.04 mV at slow and -0.24 mV at
-   slow_hot, and one of eight draws at slow has a unit 12 mV in triode,
-   with the trim nodes at their lowest bench level of vdd - 0.55 V. The
-   106 nA unit sits closer to its knee replica than the 74 nA unit did. In
-   the buffer the units keep +0.8 mV at slow and +6.4 mV at slow_hot and the
-   cascodes 66 mV or more (oppoint), and the worst DNL over eight draws is
-   0.134 LSB. No change was made, and the margin stands in the pending list.
+   With the bias block in place of the ideal branch current, the unit
+   sources sit at their saturation edge. In trimdac_block six of the eight
+   draws at slow have a unit source 1.7 mV to 12.0 mV below its edge, and one
+   of eight at tt 0.6 mV, at every trim level (signoff/trimdac.toml run,
+   extracted). The 106 nA unit sits closer to its knee replica than the
+   74 nA unit did. In the buffer the nominal units keep +0.8 mV at slow and
+   +6.4 mV at slow_hot and the cascodes 66 mV or more (oppoint, schematic),
+   and the worst DNL over the draws is 0.134 LSB. No change was made, and the
+   margin stands in the pending list.
 
 3. Latch
 --------
@@ -167,12 +168,12 @@ corner, and the crossing corners are those of review/review.toml.
 
 3.5 Trip point in the buffer
    With the OTA's output and the common-mode switches on its inputs, the
-   latch's nominal trip point is -2.4 mV at tt, -1.0 mV at slow and -4.2 mV
-   at fast (latch_offset, extracted OTA and trim DAC), against -0.3 mV,
-   +0.6 mV and -2.0 mV when the latch was driven through 1 kOhm and 2 pF.
-   The kickback is no longer equal on the two inputs (22 mV to 30 mV on out,
-   24 mV to 37 mV on vcm). Divided by the integration gain the trip point is
-   below 0.05 mV, so the latch was not changed, and the model takes the
+   latch's nominal trip point is -2.4 mV at tt, -1.0 mV at slow and -4.1 mV at
+   fast (latch_offset in the model bench, extracted OTA and trim DAC), against
+   -0.3 mV, +0.6 mV and -2.0 mV when the latch was driven through 1 kOhm
+   and 2 pF. The kickback is no longer equal on the two inputs (22 mV to 30 mV on
+   out, 24 mV to 37 mV on vcm). Divided by the integration gain the trip point
+   is below 0.05 mV, so the latch was not changed, and the model takes the
    in-circuit figures.
 
 4. Flow
