@@ -5,7 +5,10 @@ mostly-null tgate_block: on-resistance of one transmission gate
 * ==============================================================================
 
 vsupply   vdd   0    {vdd}
-ven       en    0    {vdd}
+
+* ---- enable held high through the SAR's output resistance ---------------------
+ven       en_src  0    {vdd}
+ren       en_src  en   1k
 
 * ---- 1 mV across the closed gate ----------------------------------------------
 va        a     0    0.8

@@ -13,8 +13,4 @@ xinv_n   en_n    en      vss     vss  sg13_lv_nmos w=0.6u  l=0.13u        as=0.2
 xinv_p   en_n    en      vdd     vdd  sg13_lv_pmos w=1.2u  l=0.13u        as=0.408p   ad=0.408p   ps=3.08u   pd=3.08u
 xbuf_n   en_buf  en_n    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u        as=0.102p   ad=0.102p   ps=1.28u   pd=1.28u  $ minimum
 xbuf_p   en_buf  en_n    vdd     vdd  sg13_lv_pmos w=0.6u  l=0.13u        as=0.204p   ad=0.204p   ps=1.88u   pd=1.88u
-
-* ---- wire loads ----
-cw_en_n    en_n    vss  1f  $ about 10 um
-cw_en_buf  en_buf  vss  1f  $ about 10 um
 .ends tgate
