@@ -28,8 +28,6 @@ DEVICES = {
 #   device   w (um)   l (um)
 RISO =      (1.0,     2.0)
 
-PORTS = ["vdd", "vss", "iref", "vbn", "vbdac"]
-
 # ------------------------------------------------------------------------------
 # Layers and pitches
 # ------------------------------------------------------------------------------
@@ -120,7 +118,7 @@ def to_bus(net, x, y, drain_x=None):
 # Finger column
 # ------------------------------------------------------------------------------
 
-def column(x0, y_top, kind, width, length, rows, rail):
+def column(x0, y_top, kind, width, length, rows):
     """Single-finger PCells stacked downwards from y_top.
 
     rows holds "D" (dummy), "T" (substrate tie row) or a drain net. Returns
@@ -181,7 +179,7 @@ rows = ["D", "T"]
 for start in range(0, fingers, TAP_EVERY):
     rows += ["vbdac"] * TAP_EVERY + ["T"]
 rows += ["D"]
-bottoms, strip_x, drain_x, (dac_low, dac_high) = column(X_DAC, 0.0, "nmos", width, length, rows, "vss")
+bottoms, strip_x, drain_x, (dac_low, dac_high) = column(X_DAC, 0.0, "nmos", width, length, rows)
 tap_column("nmos", X_DAC, dac_low - 0.5, dac_high + 0.5)
 
 active = [bottom for row, bottom in zip(rows, bottoms) if row == "vbdac"]
@@ -203,7 +201,7 @@ for x in (X_DAC + length / 4, X_DAC + 3 * length / 4):
 
 _, width, length, fingers, _, _, _ = DEVICES["xmd"]
 rows = ["D"] + ["iref"] * fingers + ["D"]
-bottoms, strip_x, drain_x, (ref_low, ref_high) = column(X_REF, 0.0, "nmos", width, length, rows, "vss")
+bottoms, strip_x, drain_x, (ref_low, ref_high) = column(X_REF, 0.0, "nmos", width, length, rows)
 box("m1", drain_x - 0.08, bottoms[-2], drain_x + 0.22, bottoms[1] + width)
 for upper, lower in zip(bottoms[1:-2], bottoms[2:-1]):
     middle = (upper + lower + width) / 2
@@ -229,7 +227,7 @@ tap_column("nmos", X_REF, branch - 1.0, ref_high + 2.2)
 _, width, length, _, _, _, _ = DEVICES["xmpd"]
 order = ["xmpd", "xmpm", "xmpm", "xmpd"]
 rows = ["D"] + [DEVICES[device][4] for device in order] + ["D"]
-bottoms, strip_x, drain_x, (mirror_low, mirror_high) = column(X_MIRROR, 0.0, "pmos", width, length, rows, "vdd")
+bottoms, strip_x, drain_x, (mirror_low, mirror_high) = column(X_MIRROR, 0.0, "pmos", width, length, rows)
 for row, bottom in zip(rows[1:-1], bottoms[1:-1]):
     to_bus(row if row == "pbd" else "vbdac_mirror", drain_x, bottom + width / 2)
 for upper, lower in zip(bottoms[1:-2], bottoms[2:-1]):

@@ -16,7 +16,7 @@ import pya
 # Fingers stand upright. NMOS sit in the lower row on a substrate tie strip,
 # PMOS in the upper row under a well tie strip. Along x: inverter, pass pair,
 # buffer.
-#   device      type     w (um)   l (um)   ng   column
+#   device      type     w (um)   l (um)   ng   x (um)
 DEVICES = {
     "xinv_n":   ("nmos",   0.6,     0.13,    1,   0.0),
     "xinv_p":   ("pmos",   1.2,     0.13,    1,   0.0),
@@ -25,8 +25,6 @@ DEVICES = {
     "xbuf_n":   ("nmos",   0.3,     0.13,    1,   5.4),
     "xbuf_p":   ("pmos",   0.6,     0.13,    1,   5.4),
 }
-
-PORTS = ["vdd", "vss", "a", "b", "en"]
 
 # ------------------------------------------------------------------------------
 # Layers and rows
