@@ -74,26 +74,20 @@ xch       xdut.steerh xdut.vcas xdut.sinkh  halfcascodecopy
 op
 let value = v(vdd)
 set supply = "$&value"
-* The ideal unit is the bias block's DAC diode current over its 64 fingers, in
-* the same draw, so the bit errors hold the array's own mismatch only. The
-* probe needs the bias block as a schematic.
-let value = @n.xbias.xmdac.nsg13_lv_nmos[ids] / 64
-set unit = "$&value"
-setplot const
-let iu_na = 1e9 * $unit
-print iu_na
 
 * ---- codes 0 to 63 as bit patterns -------------------------------------------
+setplot const
 let code = vector(64)
 let weight = 2 ^ vector(6)
 let bits = vector(6)
-let ideal = weight * iu_na
 
 * The trim nodes sit at vdd less the mirror's VSG, 0.27 V to 0.49 V over the
 * corners and crossings (oppoint, vin 0.7 V to 0.9 V), so the levels follow the
-* supply and span VSG from 0.25 V to 0.55 V. The lowest comes first, where the
-* units and cascodes have least headroom.
-foreach drop 0.55 0.40 0.25
+* supply over that range. The lowest comes first, where the units and cascodes
+* have least headroom. Nothing lower is run because the buffer never puts its
+* trim nodes there, and at ss, 125 C the saturated steering switches would
+* then hold the cascodes in triode.
+foreach drop 0.49 0.38 0.27
   let value = $supply - $drop
   set level = "$&value"
   alter vtrimp dc = $level
@@ -119,8 +113,14 @@ foreach drop 0.55 0.40 0.25
   set current = "$&value"
   alter vth dc = 0
 
+  * The ideal unit is the mean of the array's 63 units in the same draw, so the
+  * bit errors hold the units' spread about their mean and no gain error. The
+  * bias block stays out of the reference, because it may be simulated from its
+  * extracted layout, where its devices are renamed.
   setplot const
   let half_na = $current
+  let iu_na = 6 * mean(bits) / 63
+  let ideal = weight * iu_na
   let bit0_na = bits[0]
   let bit1_na = bits[1]
   let bit2_na = bits[2]
@@ -135,6 +135,7 @@ foreach drop 0.55 0.40 0.25
   let bit4_error_pct = error[4]
   let bit5_error_pct = error[5]
   let half_error_pct = 100 * (half_na / (iu_na / 2) - 1)
+  print iu_na
   print bit0_na bit1_na bit2_na bit3_na bit4_na bit5_na half_na
   print bit0_error_pct bit1_error_pct bit2_error_pct bit3_error_pct bit4_error_pct bit5_error_pct half_error_pct
 

@@ -12,12 +12,12 @@ Z1, Z2 = 0.34, 0.38          # end and inner diffusion lengths, um
 UNIT         = (0.3, 40)     # unit finger, the finger of the bias diode
 CASCODE      = (0.3, 2)      # cascode finger, one for every unit
 REFERENCE    = 8             # units in the reference and in the knee replica
-MIRROR       = (10, 8)       # PMOS fingers, reference side and knee side
+MIRROR       = (10, 9)       # PMOS fingers, reference side and knee side
 PMOS_FINGER  = (1, 4)
 LIFT         = (0.3, 2.2)    # lift diode, one cascode finger
 HALF_CASCODE = (0.3, 6)
-SWITCH       = [0.3, 0.3, 0.3, 0.6, 1.2, 2.4]
-SWITCH_HALF  = 0.3
+SWITCH       = [1.2, 1.2, 1.8, 2.4, 3.6, 4.8]
+SWITCH_HALF  = 0.6
 SWITCH_L     = 0.13
 BITS         = [str(k) for k in range(6)] + ['h']
 
@@ -70,18 +70,18 @@ def netlist():
     a('* ---- cascode bias ----')
     a('* xknee gets %g of the current that xref draws at the same gate, so it sits in'
       % (MIRROR[1] / MIRROR[0]))
-    a('* triode at a fixed fraction of the unit saturation voltage. xcasbias is one')
+    a('* triode at about two thirds of the unit saturation voltage. xcasbias is one')
     a('* cascode finger at %g times the cascode current density, and lifts the unit'
-      % (REFERENCE * MIRROR[1] / MIRROR[0]))
+      % (REFERENCE * MIRROR[1] / MIRROR[0] * LIFT[1] / CASCODE[1]))
     a('* drains above the knee by its excess gate voltage. Both terms grow with')
-    a('* temperature as the unit saturation voltage does, and the sum puts the drains')
-    a('* on the unit edge plus a few mV at 125 C, where a trim node at 0.45 V leaves')
-    a('* under 20 mV between the unit and cascode saturation voltages.')
+    a('* temperature as the unit saturation voltage does. The units keep 46 mV over')
+    a('* their edge at ss, 1.08 V, -40 C, their worst case, and about 70 mV at 125 C,')
+    a('* which leaves the cascodes 40 mV there with the trim nodes at 0.70 V.')
     a(dev('xref', 'biasp', 'vbdac', 'vss', 'vss', N, uw * REFERENCE, ul, REFERENCE) + '  $ %d units' % REFERENCE)
     a(dev('xmp1', 'biasp', 'biasp', 'vdd', 'vdd', PM, PMOS_FINGER[0] * MIRROR[0], PMOS_FINGER[1], MIRROR[0])
       + '  $ %d:%d, 40 um2 for 1 %% match' % MIRROR)
     a(dev('xmp2', 'vcas', 'biasp', 'vdd', 'vdd', PM, PMOS_FINGER[0] * MIRROR[1], PMOS_FINGER[1], MIRROR[1]))
-    a(dev('xcasbias', 'vcas', 'vcas', 'knee', 'vss', N, *LIFT) + '  $ L trimmed to centre the window at 125 C')
+    a(dev('xcasbias', 'vcas', 'vcas', 'knee', 'vss', N, *LIFT) + '  $ L sets the unit margin at ss, -40 C')
     a(dev('xknee', 'knee', 'vbdac', 'vss', 'vss', N, uw * REFERENCE, ul, REFERENCE) + '  $ %d units' % REFERENCE)
     a('')
     a('* ---- unit sinks ----')
@@ -107,8 +107,10 @@ def netlist():
     a(dev('xcash', 'steerh', 'vcas', 'sinkh', 'vss', N, *HALF_CASCODE) + '  $ at half current, L puts sinkh level with the bits')
     a('')
     a('* ---- steering switches ----')
-    a('* minimum length for low output capacitance, widened from bit 3 up to keep the')
-    a('* drop under 5 mV at a trim node of 0.45 V')
+    a('* Minimum length for low output capacitance. At ss, 1.08 V, 125 C the switch')
+    a('* gates have under 0.4 V over the trim nodes, so the switches saturate and set')
+    a('* the steer nodes. Each is widened until its cascode keeps 30 mV there with the')
+    a('* trim nodes at 0.70 V, and the widest bits run at under 0.7 uA/um.')
     for b in BITS:
         width = SWITCH[int(b)] if b != 'h' else SWITCH_HALF
         gate = 't%s' % b if b != 'h' else 'th'

@@ -255,8 +255,8 @@ box("m2", VSS_LEFT - BUS_WIDTH / 2, min(left_vss), VSS_LEFT + BUS_WIDTH / 2, max
 # pads sit above the tallest switch, supply and trim lines run below on Metal2
 # to the rails, and steer climbs to Metal4 back to its bus.
 SLICE_X = bus_x["steerh"] + 3.0
-SLICE_PITCH = 8.6
 GATE_Y = max(gen.SWITCH) + 0.4
+SLICE_PITCH = GATE_Y + 5.8
 RAILS = {"vss": SLICE_X + 10.5, "vdd": SLICE_X + 11.4, "trimp": SLICE_X + 12.3, "trimn": SLICE_X + 13.2}
 LINES = {"vss": -0.9, "vdd": -1.55, "trimp": -2.2, "trimn": -2.85}
 rail_span = {net: [] for net in RAILS}
@@ -358,8 +358,9 @@ for Y in slice_ys:
 # Cascode bias mirror, below the array
 # ------------------------------------------------------------------------------
 
-# xmp1 and xmp2 split into halves, crossed over two rows in one well. Gates
-# share a poly bar under each row, sources and drains rise to Metal2 straps.
+# xmp1 and xmp2 split into halves, crossed over two rows in one well, the
+# larger half of xmp2 in the upper row. Gates share a poly bar under each row,
+# sources and drains rise to Metal2 straps.
 PITCH_P = gen.PMOS_FINGER[1] + 0.38
 
 
@@ -406,9 +407,11 @@ def pmos_row(devices, Y):
 mirror_top = array_bottom - 4.0
 row_one = mirror_top - gen.PMOS_FINGER[0] - 2.5
 row_two = row_one - gen.PMOS_FINGER[0] - 4.0
-half_1, half_2 = gen.MIRROR[0] // 2, gen.MIRROR[1] // 2
-right = max(pmos_row([("xmp1", half_1), ("xmp2", half_2)], row_one),
-            pmos_row([("xmp2", half_2), ("xmp1", half_1)], row_two))
+half_1 = gen.MIRROR[0] // 2
+upper_2 = (gen.MIRROR[1] + 1) // 2
+lower_2 = gen.MIRROR[1] - upper_2
+right = max(pmos_row([("xmp1", half_1), ("xmp2", upper_2)], row_one),
+            pmos_row([("xmp2", lower_2), ("xmp1", gen.MIRROR[0] - half_1)], row_two))
 box("nwell", -0.6, row_two - 1.2, right + 0.6, row_one + gen.PMOS_FINGER[0] + 0.5)
 
 # substrate ties beside the mirror well, for the tap rule at the array's foot

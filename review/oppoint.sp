@@ -68,9 +68,14 @@ foreach level 0.7 0.9
   let margin_u5_0 = abs(@n.xcore.xtrim.xu5_0.nsg13_lv_nmos[vds]) - abs(@n.xcore.xtrim.xu5_0.nsg13_lv_nmos[vdss])
   let margin_u0_0 = abs(@n.xcore.xtrim.xu0_0.nsg13_lv_nmos[vds]) - abs(@n.xcore.xtrim.xu0_0.nsg13_lv_nmos[vdss])
   let margin_cas5 = abs(@n.xcore.xtrim.xcas5.nsg13_lv_nmos[vds]) - abs(@n.xcore.xtrim.xcas5.nsg13_lv_nmos[vdss])
+  let margin_cas4 = abs(@n.xcore.xtrim.xcas4.nsg13_lv_nmos[vds]) - abs(@n.xcore.xtrim.xcas4.nsg13_lv_nmos[vdss])
+  let margin_cas3 = abs(@n.xcore.xtrim.xcas3.nsg13_lv_nmos[vds]) - abs(@n.xcore.xtrim.xcas3.nsg13_lv_nmos[vdss])
+  let margin_cas2 = abs(@n.xcore.xtrim.xcas2.nsg13_lv_nmos[vds]) - abs(@n.xcore.xtrim.xcas2.nsg13_lv_nmos[vdss])
+  let margin_cas1 = abs(@n.xcore.xtrim.xcas1.nsg13_lv_nmos[vds]) - abs(@n.xcore.xtrim.xcas1.nsg13_lv_nmos[vdss])
   let margin_cas0 = abs(@n.xcore.xtrim.xcas0.nsg13_lv_nmos[vds]) - abs(@n.xcore.xtrim.xcas0.nsg13_lv_nmos[vdss])
+  let margin_cash = abs(@n.xcore.xtrim.xcash.nsg13_lv_nmos[vds]) - abs(@n.xcore.xtrim.xcash.nsg13_lv_nmos[vdss])
   let margin_knee = abs(@n.xcore.xtrim.xknee.nsg13_lv_nmos[vds]) - abs(@n.xcore.xtrim.xknee.nsg13_lv_nmos[vdss])
-  print margin_m1 margin_m2 margin_m5 margin_m7 margin_m3 margin_m4 margin_m6 margin_md margin_mbr margin_mdac margin_mpd margin_mpm margin_u5_0 margin_u0_0 margin_cas5 margin_cas0 margin_knee
+  print margin_m1 margin_m2 margin_m5 margin_m7 margin_m3 margin_m4 margin_m6 margin_md margin_mbr margin_mdac margin_mpd margin_mpm margin_u5_0 margin_u0_0 margin_cas5 margin_cas4 margin_cas3 margin_cas2 margin_cas1 margin_cas0 margin_cash margin_knee
   print v(out) v(xcore.trimp) v(xcore.trimn) v(xcore.xota.tail)
 end
 .endc
