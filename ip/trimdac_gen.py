@@ -16,7 +16,7 @@ MIRROR       = (10, 9)       # PMOS fingers, reference side and knee side
 PMOS_FINGER  = (1, 4)
 LIFT         = (0.3, 2.2)    # lift diode, one cascode finger
 HALF_CASCODE = (0.3, 6)
-SWITCH       = [1.2, 1.2, 1.8, 2.4, 3.6, 4.8]
+SWITCH       = [1.2, 1.2, 1.8, 3.2, 4.8, 6.0]
 SWITCH_HALF  = 0.6
 SWITCH_L     = 0.13
 BITS         = [str(k) for k in range(6)] + ['h']
@@ -76,7 +76,7 @@ def netlist():
     a('* drains above the knee by its excess gate voltage. Both terms grow with')
     a('* temperature as the unit saturation voltage does. The units keep 46 mV over')
     a('* their edge at ss, 1.08 V, -40 C, their worst case, and about 70 mV at 125 C,')
-    a('* which leaves the cascodes 40 mV there with the trim nodes at 0.70 V.')
+    a('* which leaves the cascodes 50 mV there with the trim nodes at 0.70 V.')
     a(dev('xref', 'biasp', 'vbdac', 'vss', 'vss', N, uw * REFERENCE, ul, REFERENCE) + '  $ %d units' % REFERENCE)
     a(dev('xmp1', 'biasp', 'biasp', 'vdd', 'vdd', PM, PMOS_FINGER[0] * MIRROR[0], PMOS_FINGER[1], MIRROR[0])
       + '  $ %d:%d, 40 um2 for 1 %% match' % MIRROR)
@@ -110,7 +110,7 @@ def netlist():
     a('* Minimum length for low output capacitance. At ss, 1.08 V, 125 C the switch')
     a('* gates have under 0.4 V over the trim nodes, so the switches saturate and set')
     a('* the steer nodes. Each is widened until its cascode keeps 30 mV there with the')
-    a('* trim nodes at 0.70 V, and the widest bits run at under 0.7 uA/um.')
+    a('* trim nodes at 0.70 V, and the widest bits run at under 0.6 uA/um.')
     for b in BITS:
         width = SWITCH[int(b)] if b != 'h' else SWITCH_HALF
         gate = 't%s' % b if b != 'h' else 'th'
