@@ -14,7 +14,7 @@ CASCODE      = (0.3, 2)      # cascode finger, one for every unit
 REFERENCE    = 8             # units in the reference and in the knee replica
 MIRROR       = (10, 9)       # PMOS fingers, reference side and knee side
 PMOS_FINGER  = (1, 4)
-LIFT         = (0.3, 2.2)    # lift diode, one cascode finger
+LIFT         = (0.3, 2.3)    # lift diode, one cascode finger
 HALF_CASCODE = (0.3, 6)
 SWITCH       = [1.2, 1.2, 1.8, 3.2, 4.8, 6.0]
 SWITCH_HALF  = 0.6
@@ -70,13 +70,13 @@ def netlist():
     a('* ---- cascode bias ----')
     a('* xknee gets %g of the current that xref draws at the same gate, so it sits in'
       % (MIRROR[1] / MIRROR[0]))
-    a('* triode at about two thirds of the unit saturation voltage. xcasbias is one')
+    a('* triode at about three quarters of the unit saturation voltage. xcasbias is one')
     a('* cascode finger at %g times the cascode current density, and lifts the unit'
       % (REFERENCE * MIRROR[1] / MIRROR[0] * LIFT[1] / CASCODE[1]))
     a('* drains above the knee by its excess gate voltage. Both terms grow with')
-    a('* temperature as the unit saturation voltage does. The units keep 46 mV over')
+    a('* temperature as the unit saturation voltage does. The units keep 48 mV over')
     a('* their edge at ss, 1.08 V, -40 C, their worst case, and about 70 mV at 125 C,')
-    a('* which leaves the cascodes 50 mV there with the trim nodes at 0.70 V.')
+    a('* which leaves the cascodes 48 mV there with the trim nodes at 0.70 V.')
     a(dev('xref', 'biasp', 'vbdac', 'vss', 'vss', N, uw * REFERENCE, ul, REFERENCE) + '  $ %d units' % REFERENCE)
     a(dev('xmp1', 'biasp', 'biasp', 'vdd', 'vdd', PM, PMOS_FINGER[0] * MIRROR[0], PMOS_FINGER[1], MIRROR[0])
       + '  $ %d:%d, 40 um2 for 1 %% match' % MIRROR)
