@@ -13,13 +13,18 @@ xfire2n  eval   fireb  vss   vss  sg13_lv_nmos w=2u   l=0.13u ng=2  as=0.68p ad=
 xfire2p  eval   fireb  vdd   vdd  sg13_lv_pmos w=4u   l=0.13u ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * ---- tail ----
-* short and wide, in triode once eval is high
-xtail    tail   eval   vss   vss  sg13_lv_nmos w=4u   l=0.13u ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* Long and narrow, so it holds the pair to a few uA. The pair then runs at
+* a high gm/ID and integrates for longer before the cross-coupled devices
+* conduct, which divides their offset. A 4u/0.13u tail in triode left
+* 3.2 mV of trip sigma at ff, 1.08 V, 125 C even with a 32u pair, and
+* 1u/2u gives 2.0 mV there with this pair. The pair's channel charge, and
+* so the kickback, falls with it.
+xtail    tail   eval   vss   vss  sg13_lv_nmos w=1u   l=2u    ng=2  as=0.34p ad=0.19p ps=3.36u pd=1.76u
 
 * ---- input pair ----
 * 16 um2 each for sigma(dVT) 1.4 mV, L 1u keeps the 2 nm L spread at 0.2 %
-xin_p    mid_n  inp    tail  vss  sg13_lv_nmos w=16u  l=1u    ng=8  as=3.64p ad=3.04p ps=23.6u pd=19u
-xin_n    mid_p  inn    tail  vss  sg13_lv_nmos w=16u  l=1u    ng=8  as=3.64p ad=3.04p ps=23.6u pd=19u
+xin_p    mid_n  inp    tail  vss  sg13_lv_nmos w=16u  l=1u    ng=8  as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xin_n    mid_p  inn    tail  vss  sg13_lv_nmos w=16u  l=1u    ng=8  as=3.64p ad=3.04p ps=23.64u pd=19.04u
 
 * ---- kickback reservoir ----
 * inp carries the 2 pF output load, but inn has only its gate and a source
@@ -30,11 +35,13 @@ xin_n    mid_p  inn    tail  vss  sg13_lv_nmos w=16u  l=1u    ng=8  as=3.64p ad=
 xcinn    inn    vss   cap_cmim w=36u l=36u
 
 * ---- cross-coupled pair ----
-* 2 um2 each, L 0.5u for area at a small out-node load
-xlatn_n  out_n  out_p  mid_n vss  sg13_lv_nmos w=4u   l=0.5u  ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xlatn_p  out_p  out_n  mid_p vss  sg13_lv_nmos w=4u   l=0.5u  ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xlatp_n  out_n  out_p  vdd   vdd  sg13_lv_pmos w=4u   l=0.5u  ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xlatp_p  out_p  out_n  vdd   vdd  sg13_lv_pmos w=4u   l=0.5u  ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* 4 um2 each, wide and short. The trip point follows these devices more
+* closely as L grows, so four times the area at the old W/L (8u/1u) only
+* took the sigma from 4.6 mV to 4.4 mV, and 4u/2u gave 9.8 mV.
+xlatn_n  out_n  out_p  mid_n vss  sg13_lv_nmos w=16u  l=0.25u ng=8  as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xlatn_p  out_p  out_n  mid_p vss  sg13_lv_nmos w=16u  l=0.25u ng=8  as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xlatp_n  out_n  out_p  vdd   vdd  sg13_lv_pmos w=16u  l=0.25u ng=8  as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xlatp_p  out_p  out_n  vdd   vdd  sg13_lv_pmos w=16u  l=0.25u ng=8  as=3.64p ad=3.04p ps=23.64u pd=19.04u
 
 * ---- precharge ----
 * 1u at minimum L resets the four nodes to vdd well inside the 250 ns
@@ -74,21 +81,5 @@ xout_p   comp   qb     vdd   vdd  sg13_lv_pmos w=2u   l=0.13u ng=1  as=0.68p ad=
 * dummy load on q, matching the output inverter on qb
 xdum_n   qdum   q      vss   vss  sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdum_p   qdum   q      vdd   vdd  sg13_lv_pmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* ---- wire load ----
-* eval, about 20 um to the tail and four precharge gates
-cw_eval   eval   vss  2f
-* tail, strap across eight source strips of each input device
-cw_tail   tail   vss  1f
-* mid and out nodes, about 8 um each, equal on both sides
-cw_mid_n  mid_n  vss  1f
-cw_mid_p  mid_p  vss  1f
-cw_out_n  out_n  vss  1.5f
-cw_out_p  out_p  vss  1.5f
-* SR latch nets, a few um each
-cw_set    set    vss  0.5f
-cw_reset  reset  vss  0.5f
-cw_q      q      vss  1f
-cw_qb     qb     vss  1f
 
 .ends latch
