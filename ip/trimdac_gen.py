@@ -70,10 +70,10 @@ def netlist():
     a('* ---- cascode bias ----')
     a('* xknee gets %g of the current that xref draws at the same gate, so it sits in'
       % (MIRROR[1] / MIRROR[0]))
-    a('* triode at about three quarters of the unit saturation voltage. xcasbias is one')
-    a('* cascode finger at %g times the cascode current density, and lifts the unit'
+    a('* triode at about three quarters of the unit saturation voltage. xcasbias is')
+    a('* one cascode finger at %g times the cascode current density, and lifts the'
       % (REFERENCE * MIRROR[1] / MIRROR[0] * LIFT[1] / CASCODE[1]))
-    a('* drains above the knee by its excess gate voltage. Both terms grow with')
+    a('* unit drains above the knee by its excess gate voltage. Both terms grow with')
     a('* temperature as the unit saturation voltage does. The units keep 48 mV over')
     a('* their edge at ss, 1.08 V, -40 C, their worst case, and about 70 mV at 125 C,')
     a('* which leaves the cascodes 48 mV there with the trim nodes at 0.70 V.')
@@ -109,8 +109,8 @@ def netlist():
     a('* ---- steering switches ----')
     a('* Minimum length for low output capacitance. At ss, 1.08 V, 125 C the switch')
     a('* gates have under 0.4 V over the trim nodes, so the switches saturate and set')
-    a('* the steer nodes. Each is widened until its cascode keeps 30 mV there with the')
-    a('* trim nodes at 0.70 V, and the widest bits run at under 0.6 uA/um.')
+    a('* the steer nodes. Each is widened until its cascode keeps about 50 mV there')
+    a('* with the trim nodes at 0.70 V, and the widest bits run at under 0.6 uA/um.')
     for b in BITS:
         width = SWITCH[int(b)] if b != 'h' else SWITCH_HALF
         gate = 't%s' % b if b != 'h' else 'th'
