@@ -10,11 +10,11 @@ CONFIG   := signoff/mostly_null.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SAR_SO   := build/sar/sar_cosim.so
 RTL      := rtl/sar_cosim.sv rtl/sar.sv
-DRAWN    := ota trimdac
+DRAWN    := ota trimdac latch tgate bias
 GDS      := $(DRAWN:%=build/layout/%.gds)
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all venv sar layout layout-png netlists test demo logic flow flow-png model model-hot plots check signoff pending blocks crossings review review-op review-fb-short review-cpu reset-late release-phase clean
+.PHONY: all venv sar layout layout-png netlists test demo logic flow flow-png model model-hot plots check signoff pending blocks crossings review review-op review-op-hot review-fb-short review-cpu reset-late release-phase clean
 
 all: sar layout venv
 
@@ -168,7 +168,7 @@ crossings: $(SAR_SO) $(GDS) $(PYENV)
 	        --out "build/crossings/$$0/$$1" > "build/crossings/$$0-$$1.log" 2>&1; \
 	    grep -v "^Not a sign-off" "build/crossings/$$0-$$1.log"'
 
-review: review-op review-fb-short review-cpu reset-late crossings
+review: review-op review-op-hot review-fb-short review-cpu reset-late crossings
 
 # gm/ID charts of the lv devices at the locked corners and the hot low-supply
 # crossings, and the datasheet's chart from the typical run
@@ -178,7 +178,7 @@ GMID_CORNERS := tt slow fast slow_hot fast_low_hot
 gmid: $(PYENV)
 	@mkdir -p build/gmid
 	@for corner in $(GMID_CORNERS); do \
-	    signoff sim $(REVIEW) gmid --corner $$corner --samples 0 --out build/gmid/$$corner \
+	    signoff sim $(REVIEW) gmid --corner $$corner --samples 0 --schematic --out build/gmid/$$corner \
 	        > build/gmid/$$corner.log 2>&1 || { cat build/gmid/$$corner.log; exit 1; }; \
 	    head -n 1 build/gmid/$$corner.log; \
 	done
@@ -188,6 +188,15 @@ gmid: $(PYENV)
 review-op: $(GDS) $(PYENV)
 	-signoff sim $(REVIEW) oppoint --corner slow --samples 0 --schematic --out build/review/op_slow
 	-signoff sim $(REVIEW) oppoint --corner tt --samples 0 --schematic --out build/review/op_tt
+
+# every device's saturation margin over eight draws at the hot low-supply
+# crossings, vin 0.7 V and 0.9 V
+review-op-hot: $(GDS) $(PYENV)
+	@for corner in $(HOT_CORNERS); do \
+	    signoff sim $(REVIEW) oppoint --corner $$corner --samples 8 -j 2 --schematic \
+	        --out build/review/op_$$corner > build/review/op_$$corner.log 2>&1 || exit 1; \
+	    grep -h "^oppoint" build/review/op_$$corner.log; \
+	done
 
 # loopgain at slow on a copy whose S_fb is replaced by a short
 review-fb-short: $(GDS) $(PYENV)
