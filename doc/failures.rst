@@ -113,8 +113,11 @@ corner, and the crossing corners are those of review/review.toml.
    the 15 nS budget, because the units then sit within a few mV of their
    saturation edge. Above about 0.6 V the steering switches saturate and act
    as a second cascode, and the array gives a few nS. In the buffer the trim
-   nodes sit at 0.60 V or more at every corner (oppoint at slow), so no change
-   was made. The miss of the budget stands in the pending list.
+   nodes sit 0.27 V to 0.49 V below vdd (0.591 V at slow with vin 0.9 V,
+   oppoint), so no change was made then. With the units lifted (entry 2.5)
+   the array gives 11.7 nS or less at every level that trimdac_block holds
+   (vdd less 0.49 V, 0.38 V and 0.27 V) at tt, slow and fast over eight
+   draws (signoff/trimdac.toml run, extracted), within the budget.
 
 2.4 Bias branch off its width ratio
    The DAC branch (xmbr) is one finger against the reference diode's 4 um
@@ -126,14 +129,44 @@ corner, and the crossing corners are those of review/review.toml.
 
 2.5 Unit headroom with the bias block feeding the DAC
    With the bias block in place of the ideal branch current, the unit
-   sources sit at their saturation edge. In trimdac_block six of the eight
-   draws at slow have a unit source 1.7 mV to 12.0 mV below its edge, and one
-   of eight at tt 0.6 mV, at every trim level (signoff/trimdac.toml run,
-   extracted). The 106 nA unit sits closer to its knee replica than the
-   74 nA unit did. In the buffer the nominal units keep +0.8 mV at slow and
-   +6.4 mV at slow_hot and the cascodes 66 mV or more (oppoint, schematic),
-   and the worst DNL over the draws is 0.134 LSB. No change was made, and the
-   margin stands in the pending list.
+   sources sat at their saturation edge. In trimdac_block six of the eight
+   draws at slow had a unit source 1.7 mV to 12.0 mV below its edge, and one
+   of eight at tt 0.6 mV (signoff/trimdac.toml run, extracted), and in the
+   buffer the nominal units kept +0.8 mV at slow and +6.4 mV at slow_hot
+   (oppoint, schematic). The lift had been centred for a trim node at
+   0.45 V, while the buffer holds the trim nodes 0.27 V to 0.49 V below vdd
+   (0.59 V or more at slow). The knee replica now runs at 0.9 of the
+   reference current (PMOS mirror 10:9 in place of 10:8) and the lift at
+   0.3 um x 2.3 um, which raises the unit drains by about 44 mV cold and
+   64 mV hot. Every unit then keeps 39.4 mV or more over eight draws at tt,
+   slow and fast (unit-margin row of signoff/trimdac.toml, extracted), and
+   32.7 mV or more at the crossings (trimdac_block, eight draws, schematic).
+
+2.6 Cascodes pushed into triode by the steering switches
+   Raising the unit drains alone put the cascodes into triode at ss,
+   1.08 V, 125 C. With under 0.4 V of gate drive over the trim nodes, the
+   0.3 um NMOS switches run saturated in weak inversion and hold the steer
+   nodes 0.1 V to 0.16 V below the trim nodes, and the narrow devices lose
+   about 30 mV more to the narrow-width effect. The switches were widened
+   (bits 0 to 5 at 1.2, 1.2, 1.8, 3.2, 4.8 and 6.0 um, the half cell at
+   0.6 um). The least cascode margin in the buffer at slow_hot is then
+   36.7 mV over eight draws (oppoint, schematic), and the phase margin at
+   slow_cold_bcs_high reads 64.1 deg against 64.5 deg before (loopgain,
+   nominal), from the larger drain capacitance on the trim nodes.
+
+2.7 Lift that grows faster than the unit edge
+   Lengthening the lift raised the hot drains almost twice as much as the
+   cold ones (L 4 um gave +32 mV at -40 C and +55 mV at 125 C), so it took the
+   room that the cascodes need when hot. The knee ratio now carries most of
+   the raise, because it follows the unit's saturation voltage over
+   temperature, and the lift only trims it.
+
+2.8 Bench probe into the drawn bias block
+   trimdac_block took its ideal unit from the bias block's DAC diode
+   through a device probe, which fails once the bias block is simulated from
+   its extracted layout, where devices are renamed. The ideal unit is now
+   the mean of the array's 63 units in the same draw, so the bit errors are
+   the units' spread about their own mean and carry no gain error.
 
 3. Latch
 --------

@@ -70,8 +70,9 @@ def block_runs(corner):
         return run(deck, nominal, deck)
 
     # ---- mismatch draws --------------------------------------------------------
-    # The DAC's bit errors are read with the trim nodes at 0.45 V, the first
-    # level of trimdac_block, where the cascodes have least headroom. The raw
+    # The DAC's bit errors are read with the trim nodes at vdd - 0.49 V, the
+    # first level of trimdac_block, where the cascodes have least headroom,
+    # and against the array's own mean unit. The raw
     # offset is one operating point a draw, so it gets more draws than the
     # transients to narrow its sigma's upper bound.
     def reset_draw(seed):
