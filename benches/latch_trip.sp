@@ -4,7 +4,7 @@ mostly-null latch_trip: trip point and decision time of the comparator alone, by
 * latch_trip.sp   One decision per run, inp bisected
 * ==============================================================================
 
-.param search_steps = 9
+.param search_steps = 10
 .param overdrive = 1m
 .csparam search_steps = {search_steps}
 .csparam overdrive = {overdrive}
@@ -32,10 +32,10 @@ ccomp     comp     0       5f
 
 .control
 * ---- trip point -------------------------------------------------------------------
-* Nine steps over 64 mV resolve 0.125 mV. below and above keep inp - inn of the
+* Ten steps over 128 mV resolve 0.125 mV. below and above keep inp - inn of the
 * closest runs on either side, read 1 ns before fire.
-let low = -32m
-let high = 32m
+let low = -64m
+let high = 64m
 let below = -1
 let above = 1
 let runs = 0

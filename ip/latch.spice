@@ -13,13 +13,14 @@ xfire2n  eval   fireb  vss   vss  sg13_lv_nmos w=2u   l=0.13u ng=2  as=0.68p ad=
 xfire2p  eval   fireb  vdd   vdd  sg13_lv_pmos w=4u   l=0.13u ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * ---- tail ----
-* Long and narrow, so it holds the pair to a few uA. The pair then runs at
-* a high gm/ID and integrates for longer before the cross-coupled devices
+* Narrow, so it limits the pair's current. The pair then runs at a higher
+* gm/ID and integrates for longer before the cross-coupled devices
 * conduct, which divides their offset. A 4u/0.13u tail in triode left
-* 3.2 mV of trip sigma at ff, 1.08 V, 125 C even with a 32u pair, and
-* 1u/2u gives 2.0 mV there with this pair. The pair's channel charge, and
-* so the kickback, falls with it.
-xtail    tail   eval   vss   vss  sg13_lv_nmos w=1u   l=2u    ng=2  as=0.34p ad=0.19p ps=3.36u pd=1.76u
+* 3.2 mV of trip sigma at ff, 1.08 V, 125 C even with a 32u pair. 1u/2u
+* gave 1.6 mV there (extracted) but took 13 ns to decide at ss, 1.08 V,
+* 125 C, where the buffer's trip bench reads comp 12 ns after fire.
+* 2u/0.5u gives 2.1 mV and 5.7 ns.
+xtail    tail   eval   vss   vss  sg13_lv_nmos w=2u   l=0.5u  ng=2  as=0.68p ad=0.38p ps=5.36u pd=2.76u
 
 * ---- input pair ----
 * 16 um2 each for sigma(dVT) 1.4 mV, L 1u keeps the 2 nm L spread at 0.2 %

@@ -21,7 +21,7 @@ DEVICES = {
     "xfire1p":  ("pmos",   1.0,     0.13,    1,   1,     "fireb", "fire",  "vdd"),
     "xfire2n":  ("nmos",   2.0,     0.13,    2,   2,     "eval",  "fireb", "vss"),
     "xfire2p":  ("pmos",   4.0,     0.13,    2,   2,     "eval",  "fireb", "vdd"),
-    "xtail":    ("nmos",   1.0,     2.0,     2,   2,     "tail",  "eval",  "vss"),
+    "xtail":    ("nmos",   2.0,     0.5,     2,   2,     "tail",  "eval",  "vss"),
     "xin_p":    ("nmos",  16.0,     1.0,     8,   2,     "mid_n", "inp",   "tail"),
     "xin_n":    ("nmos",  16.0,     1.0,     8,   2,     "mid_p", "inn",   "tail"),
     "xlatn_n":  ("nmos",  16.0,     0.25,    8,   2,     "out_n", "out_p", "mid_n"),
