@@ -62,6 +62,7 @@ let high = 128m
 let below = -1
 let above = 1
 let runs = 0
+let unsettled = 0
 while runs < search_steps
   let middle = (low + high) / 2
   let level = 0.8 + middle
@@ -71,6 +72,9 @@ while runs < search_steps
   let difference = v(out) - v(vcm)
   meas tran decided find v(comp) at = 42n
   meas tran at_fire find difference at = 29n
+  if abs(decided - threshold) < 0.8 * threshold
+    let unsettled = unsettled + 1
+  end
   if decided > threshold
     let high = middle
     let above = at_fire
@@ -81,7 +85,12 @@ while runs < search_steps
   let runs = runs + 1
 end
 
-* The bracket stays at its 2 V start where every run fell on one side.
+* The bracket stays at its 2 V start where every run fell on one side. A
+* comp still between 10 % and 90 % of the supply 12 ns after fire would be
+* read in transit, so no trip point is printed then.
+if unsettled > 0
+  echo "comp not settled 12 ns after fire in $&unsettled runs"
+else
 if above - below < 0.1
   let offset_mv = 1000 * (above + below) / 2
   let bracket_uv = 1e6 * (above - below)
@@ -89,6 +98,7 @@ if above - below < 0.1
   echo "bracket_uv = $&bracket_uv"
 else
   echo "no trip point within the vin range"
+end
 end
 
 * ---- kickback at the fire edge onto out and vcm ------------------------------

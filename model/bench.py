@@ -19,7 +19,7 @@ SEED = 20261225
 DRAWS = 10
 OFFSET_DRAWS = 40
 WORKERS = 4
-DRAW_SEARCH_STEPS = 7
+DRAW_SEARCH_STEPS = 9
 DRAW_SEEDS = range(101, 101 + DRAWS)
 OFFSET_SEEDS = range(101, 101 + OFFSET_DRAWS)
 PERIOD_S = 500e-9
@@ -83,8 +83,8 @@ def block_runs(corner):
         return need(run("trimdac_block", corner.header_for(seed=seed), f"trimdac_block_{seed}"),
                     ERROR_NAMES, "trimdac_block", index=0)
 
-    # Seven bisection steps resolve 2 mV, which adds under 2 % to a latch
-    # sigma of 3 mV or more and saves a third of the latch runs' time.
+    # Nine bisection steps resolve 0.5 mV, which adds under 1 % to a latch
+    # sigma of 1.5 mV or more and saves a tenth of the latch runs' time.
     def latch_draw(seed):
         header = corner.header_for(seed=seed) + [f".param search_steps = {DRAW_SEARCH_STEPS}"]
         return need(run("latch_offset", header, f"latch_offset_{seed}"),

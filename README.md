@@ -26,15 +26,15 @@ A two-stage Miller OTA runs as a follower. At start-up a SAR search sets a 6-bit
                    ^ fire          ^ clk 2 MHz, rst_n
 ```
 
-The blocks are listed in the following table. Each is one hand-written SPICE subcircuit in `ip/`, except the trim DAC, whose regular array is typed out by `ip/trimdac_gen.py` beside it. The OTA and the trim DAC are drawn by short klayout.db scripts in `layout/`, which place the kit's PCells one at a time.
+The blocks are listed in the following table. Each is one hand-written SPICE subcircuit in `ip/`, except the trim DAC, whose regular array is typed out by `ip/trimdac_gen.py` beside it. Every analog block is drawn by a short klayout.db script in `layout/`, which places the kit's PCells one at a time.
 
 | Block | Netlist | Layout | Content |
 |---|---|---|---|
-| bias | ip/bias.spice | | NMOS mirror from the 10 uA reference, DAC unit bias branch |
+| bias | ip/bias.spice | layout/bias.py | NMOS mirror from the 10 uA reference, DAC unit bias branch |
 | ota | ip/ota.spice | layout/ota.py | NMOS pair, PMOS mirror, PMOS common source, NMOS load, rppd Rz, cap_cmim Cc |
 | trimdac | ip/trimdac.spice | layout/trimdac.py | 63 unit sinks and a half unit, a cascode finger per unit, steering switches |
-| tgate | ip/tgate.spice | | CMOS transmission gate with its own enable inverters (four instances) |
-| latch | ip/latch.spice | | StrongARM comparator with an SR output latch |
+| tgate | ip/tgate.spice | layout/tgate.py | CMOS transmission gate with its own enable inverters (four instances) |
+| latch | ip/latch.spice | layout/latch.py | StrongARM comparator with an SR output latch |
 | sar | rtl/sar.sv | | Reset synchroniser, integrate and decide sequence, done |
 | core | ip/core.spice | | Top-level wiring, included by the benches |
 
