@@ -192,6 +192,7 @@ review-op: $(GDS) $(PYENV)
 # every device's saturation margin over eight draws at the hot low-supply
 # crossings, vin 0.7 V and 0.9 V
 review-op-hot: $(GDS) $(PYENV)
+	@mkdir -p build/review
 	@for corner in $(HOT_CORNERS); do \
 	    signoff sim $(REVIEW) oppoint --corner $$corner --samples 8 -j 2 --schematic \
 	        --out build/review/op_$$corner > build/review/op_$$corner.log 2>&1 || exit 1; \

@@ -118,9 +118,9 @@ the crossings named with them.
 
 The following table gives the worst figure over the corners of the sign-off
 run (``make signoff``, the run that CI makes), with the corner where it
-occurs. The OTA and the trim DAC are simulated from their extracted layouts
-(capacitance only), and the bias, the switches and the latch from their
-schematics with junction areas. Two crossings are sign-off corners as well:
+occurs. All five blocks are simulated from their extracted layouts
+(capacitance only), joined by the route loads of the top level (section 9).
+Two crossings are sign-off corners as well:
 slow_cold_bcs_high (ss, 1.32 V, -40 C, bcs passives) and fast_hot_wcs (ff,
 1.32 V, 125 C, wcs passives).
 
@@ -135,12 +135,12 @@ slow_cold_bcs_high (ss, 1.32 V, -40 C, bcs passives) and fast_hot_wcs (ff,
      - Run, netlist
    * - Residual offset, 8 draws at tt, slow and fast
      - <= 1.0 mV
-     - 0.350 mV
-     - fast, draw 3
+     - 0.315 mV
+     - fast, draw 1
      - calibrate, extracted
    * - Residual offset, nominal devices
      - <= 1.0 mV
-     - 0.213 mV
+     - 0.217 mV
      - slow
      - calibrate, extracted
    * - Done after reset release
@@ -150,12 +150,12 @@ slow_cold_bcs_high (ss, 1.32 V, -40 C, bcs passives) and fast_hot_wcs (ff,
      - calibrate, extracted
    * - Supply current, reference included
      - <= 300 uA
-     - 282.4 uA
+     - 282.6 uA
      - tt
      - calibrate, extracted
    * - Phase margin, 2 pF, vin 0.7 V to 0.9 V
      - >= 55 deg
-     - 64.5 deg
+     - 63.9 deg
      - slow_cold_bcs_high
      - loopgain, extracted
    * - Open-loop DC gain, vin 0.7 V to 0.9 V
@@ -165,17 +165,17 @@ slow_cold_bcs_high (ss, 1.32 V, -40 C, bcs passives) and fast_hot_wcs (ff,
      - openloop, extracted
    * - Unity-gain frequency, 2 pF
      - >= 20 MHz
-     - 28.8 MHz
+     - 28.7 MHz
      - fast_hot_wcs
      - openloop, extracted
    * - Unity-gain frequency at 1.08 V, 125 C
      - >= 20 MHz
-     - 25.7 MHz
+     - 25.6 MHz
      - ss
      - openloop, extracted
    * - Settling to 0.1 %, 0.7 V to 0.9 V and back
      - <= 200 ns
-     - 33.8 ns
+     - 33.3 ns
      - fast_hot_wcs
      - settle, extracted
    * - Input noise at 100 kHz (estimate)
@@ -186,7 +186,7 @@ slow_cold_bcs_high (ss, 1.32 V, -40 C, bcs passives) and fast_hot_wcs (ff,
    * - Model code against transistors
      - <= 1 LSB
      - 1 LSB, 28 of 29 runs equal
-     - fast, draw 3
+     - fast, draw 1
      - calibrate, model and extracted
    * - Calibration yield, 10,000 parts
      - >= 99.9 %
@@ -195,7 +195,7 @@ slow_cold_bcs_high (ss, 1.32 V, -40 C, bcs passives) and fast_hot_wcs (ff,
      - model
    * - Offset drift, 27 C to 125 C after a trim at 27 C (stretch)
      - <= 1.5 mV
-     - 1.51 mV
+     - 1.79 mV
      - tt, 99.9 % point
      - model
 
@@ -206,13 +206,61 @@ flow/png.py.
 The DC gain misses its limit with vin at 0.9 V, where M6 and the input pair
 have less than 0.2 V across them at a 1.08 V supply. It reads 58.6 dB at tt
 and 60.1 dB at fast, and 48.7 dB at ss, 1.08 V, 125 C. The input noise is a
-stretch figure and misses its limit, and so does the drift, at 1.51 mV
+stretch figure and misses its limit, and so does the drift, at 1.79 mV
 against 1.5 mV. Section 11 lists these items.
 
 The loop gain of the follower at vin 0.8 V is shown in the following figure
 (loopgain, Tian's method, extracted).
 
 .. image:: loop_gain.png
+
+The trim is made with the input at the 0.8 V common mode, so the follower's
+error grows away from it by the input step over the open-loop gain (0.1 V
+over 450, about 0.22 mV, at 53 dB). The following table gives the error after
+calibration, the larger of |out - vin| with vin stepped to 0.7 V and to 0.9 V
+(follow_error_mv of calibrate, worst of the runs named), with the DC gain
+beside it (openloop, worst of vin 0.7 V, 0.8 V and 0.9 V). Every block is
+extracted. The locked corners and the added corners come from the sign-off
+run, and the two 1.08 V, 125 C rows from ``signoff sim review/review.toml
+calibrate --samples 2`` at slow_hot and fast_low_hot with the gain of the
+sign-off run's dc_gain_hot_low row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 20 20
+
+   * - Corner
+     - Runs
+     - Error after calibration
+     - DC gain
+   * - tt
+     - nominal and 8 draws
+     - 0.289 mV
+     - 58.6 dB
+   * - slow
+     - nominal and 8 draws
+     - 0.367 mV
+     - 53.2 dB
+   * - fast
+     - nominal and 8 draws
+     - 0.279 mV
+     - 60.1 dB
+   * - slow_cold_bcs_high
+     - nominal
+     - 0.112 mV
+     - 61.6 dB
+   * - fast_hot_wcs
+     - nominal
+     - 0.110 mV
+     - 60.1 dB
+   * - ss, 1.08 V, 125 C
+     - nominal and 2 draws
+     - 0.291 mV
+     - 48.7 dB
+   * - ff, 1.08 V, 125 C
+     - nominal and 2 draws
+     - 0.234 mV
+     - 49.5 dB
 
 5. Calibration timing
 ---------------------
@@ -291,8 +339,8 @@ is read at the reset code 100000, whose net correction is a quarter step.
 The trim step is 2·Iu/gm1, and Iu is mirrored from the reference, so the step
 follows 1/gm1. The step (the full-scale change over 63) and the span from
 the reset code are given in the following table (trim_step, nominal devices,
-extracted OTA and trim DAC, the model bench's block runs of the sign-off run,
-of ``make model CORNER=fast`` and of ``make model-hot``).
+every block extracted, the model bench's block runs of the sign-off run at tt
+and slow, of ``make model CORNER=fast`` and of ``make model-hot``).
 
 .. list-table::
    :header-rows: 1
@@ -302,20 +350,20 @@ of ``make model CORNER=fast`` and of ``make model-hot``).
      - Step
      - Span from code 100000
    * - tt
-     - 0.501 mV
-     - -16.1 mV to +15.5 mV
+     - 0.507 mV
+     - -16.2 mV to +15.7 mV
    * - slow
-     - 0.424 mV
-     - -13.6 mV to +13.1 mV
+     - 0.429 mV
+     - -13.7 mV to +13.3 mV
    * - fast
-     - 0.634 mV
-     - -20.3 mV to +19.6 mV
+     - 0.640 mV
+     - -20.5 mV to +19.9 mV
    * - ss, 1.08 V, 125 C
-     - 0.632 mV
-     - -20.2 mV to +19.6 mV
+     - 0.639 mV
+     - -20.4 mV to +19.8 mV
    * - ff, 1.08 V, 125 C
-     - 0.615 mV
-     - -19.7 mV to +19.1 mV
+     - 0.622 mV
+     - -19.9 mV to +19.3 mV
 
 7. Yield and drift
 ------------------
@@ -325,8 +373,8 @@ offset, the DAC's bit steps, the latch's trip point and the decision noise
 taken from block runs at that corner (design review, section 5). Every part
 runs the SAR search, with the latch term divided by the integration gain, and
 its residual is read with the half-unit cell switched. The results are given
-in the following table (model bench, block runs on the extracted OTA and
-trim DAC: the sign-off run at tt and slow, ``make model CORNER=fast`` and
+in the following table (model bench, block runs with every block extracted:
+the sign-off run at tt and slow, ``make model CORNER=fast`` and
 ``make model-hot``). The latch term is the latch's trip point over 1 + G,
 given at the 99.9 % point and at the worst of the 10,000 parts.
 
@@ -334,45 +382,45 @@ given at the 99.9 % point and at the worst of the 10,000 parts.
    :header-rows: 1
 
    * - Corner
-     - Step, mean of the bit steps (mV)
+     - Step (mV)
      - G
      - Within 1 mV
      - Residual, 99.9 % / worst (mV)
      - Latch term, 99.9 % / worst (mV)
    * - tt
-     - 0.502
-     - 116.3
+     - 0.507
+     - 116.2
      - 100.00 %
-     - 0.430 / 0.508
-     - 0.169 / 0.205
+     - 0.375 / 0.415
+     - 0.143 / 0.175
    * - slow
-     - 0.424
-     - 123.4
+     - 0.429
+     - 123.3
      - 100.00 %
-     - 0.403 / 0.569
-     - 0.139 / 0.168
+     - 0.343 / 0.393
+     - 0.147 / 0.175
    * - fast
-     - 0.635
-     - 100.2
+     - 0.640
+     - 100.1
      - 100.00 %
-     - 0.565 / 0.724
-     - 0.269 / 0.325
+     - 0.486 / 0.546
+     - 0.175 / 0.213
    * - ss, 1.08 V, 125 C
-     - 0.633
-     - 77.0
+     - 0.639
+     - 76.9
      - 100.00 %
-     - 0.603 / 0.720
-     - 0.305 / 0.371
+     - 0.505 / 0.618
+     - 0.228 / 0.270
    * - ff, 1.08 V, 125 C
-     - 0.616
-     - 91.3
+     - 0.622
+     - 91.1
      - 100.00 %
-     - 0.620 / 0.714
-     - 0.348 / 0.425
+     - 0.490 / 0.566
+     - 0.207 / 0.253
 
 A part trimmed at 27 C drifts because the correction scales with 1/gm1 while
-the VT mismatch does not. The step grows from 0.50 mV at 27 C to about
-0.63 mV at 125 C, so a part with 4 mV of correction moves by about 1 mV. The
+the VT mismatch does not. The step grows from 0.51 mV at 27 C to about
+0.64 mV at 125 C, so a part with 4 mV of correction moves by about 1 mV. The
 residuals of the 10,000 parts at slow are shown in the following figure
 (model).
 
@@ -381,11 +429,18 @@ residuals of the 10,000 parts at slow are shown in the following figure
 8. Layout
 ---------
 
-The OTA and the trim DAC are drawn by klayout.db scripts (layout/ota.py and
-layout/trimdac.py) with a common-centroid input pair, an interdigitated
-mirror and a unit array for the DAC. The SAR is placed and routed by the
-kit's OpenROAD flow (flow/run.sh). Their sizes are given in the following
-table.
+Every analog block is drawn by a klayout.db script in layout/, which places
+the kit's PCells one at a time. The OTA has a common-centroid input pair and
+an interdigitated mirror, and the trim DAC a unit array with a cascode finger
+a unit. The latch is drawn mirror-symmetric about its vertical axis, with the
+input pair and both cross-coupled pairs in two-row common centroids (ABBA
+over BAAB) with dummies, and out_n, out_p, mid_n and mid_p on mirrored
+trunks (37.40 fF against 37.30 fF on out_n and out_p, extracted). The bias
+block draws its 64-finger DAC diode as the DAC's own 0.3 um x 40 um unit
+finger in the same orientation, with dummies at its ends, the reference
+diode between dummies and the PMOS mirror as ABBA. The SAR is placed and
+routed by the kit's OpenROAD flow (flow/run.sh). The sizes are given in the
+following table (sign-off run of each block's configuration).
 
 .. list-table::
    :header-rows: 1
@@ -400,9 +455,21 @@ table.
      - 32,660 um2
      - DRC, LVS (signoff/ota.toml)
    * - trimdac
-     - 82.2 um x 100.2 um
-     - 8,244 um2
+     - 82.2 um x 101.1 um
+     - 8,318 um2
      - DRC, LVS (signoff/trimdac.toml)
+   * - latch
+     - 55.7 um x 160.9 um
+     - 8,958 um2
+     - DRC, LVS (signoff/latch.toml)
+   * - tgate
+     - 10.6 um x 8.9 um, four instances
+     - 94 um2 each
+     - DRC, LVS (signoff/tgate.toml)
+   * - bias
+     - 67.8 um x 71.3 um
+     - 4,834 um2
+     - DRC, LVS (signoff/bias.toml)
    * - sar
      - 96.0 um x 94.5 um die, 99 cells
      - 9,072 um2
@@ -412,35 +479,41 @@ table.
 
 .. image:: ../layout/trimdac.png
 
+.. image:: ../layout/latch.png
+
+.. image:: ../layout/tgate.png
+
+.. image:: ../layout/bias.png
+
 .. image:: ../flow/sar.png
 
 9. Floorplan and route loads
 ----------------------------
 
 The five blocks are placed as in the following sketch, so that the nets which
-set the poles stay short. The drawn OTA and trim DAC are shown at their drawn
-sizes, and the switches, the latch and the bias at estimated sizes.
+set the poles stay short. Every block is shown at its drawn size.
 
 .. code-block:: text
 
                vin   vcm   sense
           +----------------------+  +----------------------------------+
           | S_in  S_cm S_fb S_int|  | pins            PMOS: mirror, M6 |
-          |    about 40 x 20     |  |                 Rz, Cc           |
+          | 4 x 10.6 x 8.9       |  |                 Rz, Cc           |
           +----------------------+  |                                  |
       +------------------+          |                                  |
       | trimdac          |          | ota                              |
-      | 82.2 x 100.2     |          | 227.0 x 143.9                    |
+      | 82.2 x 101.1     |          | 227.0 x 143.9                    |
       +------------------+          | NMOS: pair, tail, M7             |
       +-----------+ +-----------+   +----------------------------------+
       | bias      | | latch     |
-      | about     | | about     |
-      | 60 x 50   | | 45 x 40   |
-      +-----------+ +-----------+
+      | 67.8 x    | | 55.7 x    |
+      | 71.3      | | 160.9     |
+      +-----------+ |           |
+                    +-----------+
 
 The OTA's pins lie on its top edge at the left, so the switches sit above
-them and the trim DAC beside them. The latch, whose input capacitor takes
-most of its area, sits beside the bias below the DAC.
+them and the trim DAC beside them. The latch sits beside the bias below the
+DAC.
 
 Each net between blocks carries a wire load in the top level (ip/core.spice)
 from its route length, at 0.1 fF/um for a 0.5 um Metal3 route with its
@@ -448,8 +521,8 @@ neighbours. The kit's nominal extraction rules give Metal3 12.0 aF/um2 and
 31.4 aF/um of fringe on each edge, 69 aF/um for the line alone. The lengths
 are about twice the pin-to-pin distance of the sketch, because the top-level
 routes must leave the pins sideways round the blocks, and they are given in
-the following table. The loads stay in the top level when the remaining
-blocks are drawn.
+the following table. The top-level routes are not drawn, so the loads stay
+in the top level, while each block's own wiring comes from its extraction.
 
 .. list-table::
    :header-rows: 1
@@ -579,19 +652,18 @@ The following items stand open in the pending list, which CI prints.
 - The DC gain is 53.2 dB at slow with vin 0.9 V and 48.7 dB at 1.08 V,
   125 C, against 60 dB. With the 5T input stage and a PMOS common source at
   1.08 V, M6 and the input pair run out of headroom there. Thirty-three
-  attempts are recorded in section 4 of the design review.
+  attempts are recorded in section 4 of the design review, and both rows
+  are recorded as out of reach.
 - The input noise is 44.0 nV/rtHz at fast against the stretch limit of
   25 nV/rtHz.
-- The drift after a trim at 27 C is 1.51 mV at 125 C for the 99.9 % point,
+- The drift after a trim at 27 C is 1.79 mV at 125 C for the 99.9 % point,
   against the stretch limit of 1.5 mV.
 - Rz is 4.6/gm6 rather than near 1/gm6, because the route loads and the drawn
   layout's capacitance on the first-stage output need the zero well below
   p2 for the phase margin at ss, -40 C with the fast corner's passives.
-- The trim step is 0.5 mV at tt only (0.424 mV at slow, 0.634 mV at fast).
-- The DAC's unit current sigma and the latch's offset sigma exceed their
-  budgets, the DAC's units sit on their saturation edge, and its output
-  conductance exceeds its budget with the trim nodes low. The residual is met
-  regardless.
+- The trim step is 0.5 mV at tt only (0.429 mV at slow, 0.640 mV at fast).
+- The DAC's unit current sigma (1.12 % to 1.65 %) exceeds its 1 % budget,
+  with every unit saturated. The residual is met regardless.
 - The routed SAR is checked by the router but not by the kit's KLayout deck.
 - No script of the project measures LU.b and the wide-metal spacing rules,
   which the kit's deck checks in every sign-off run.

@@ -32,14 +32,14 @@ review/.
      - high
      - Half-unit cell th, sinking Iu/2 from trimp while done is low and from
        trimn once done is high, so the final error lies within half a step.
-     - Model (``make model CORNER=fast``, block runs on the extracted OTA and
-       trim DAC): the raw offset swept over 4 steps either side of mid-scale
-       in 0.02-step increments ends within 0.346 mV, 0.524 steps of
-       0.661 mV, where the bits' own steps are not exactly binary.
-       Transistors (sign-off run, fast): draw 6 lies 0.007 steps from a code
-       boundary, where the transistors took code 32 and the model 31, and
-       ends at 0.369 mV. The logic bench checks that th follows done in
-       every case (logic.failures = 0).
+     - Model (``make model CORNER=fast``, block runs with every block
+       extracted): the raw offset swept over 4 steps either side of
+       mid-scale in 0.02-step increments ends within 0.338 mV, 0.529 steps
+       of 0.640 mV, where the bits' own steps are not exactly binary.
+       Transistors (sign-off run, fast): draw 1 lies 0.017 steps from a code
+       boundary, where the transistors took code 30 and the model 29, and
+       ends at 0.315 mV, the worst of the 24 draws. The logic bench checks
+       that th follows done in every case (logic.failures = 0).
    * - 2
      - Phase margin near 53 deg once C1, the mirror doublet and the S_fb pole
        are counted.
@@ -221,7 +221,9 @@ nominal devices at the crossings that the specification's ranges allow, and
 calibrate also with two mismatch draws (``make crossings``, corners in
 review/review.toml). The buffer's benches simulate the OTA and the trim DAC
 from their extracted layouts and the other blocks from their schematics. The
-results are given in the following table. Gain and UGF are the worst of
+results are given in the following table. These runs were made before the
+latch, the switches and the bias were drawn, and section 7 gives the hot
+low-supply runs with every block extracted. Gain and UGF are the worst of
 vin 0.7 V, 0.8 V and 0.9 V, and the residual and the integration gain are the
 worst of the three calibrate runs.
 
@@ -603,15 +605,15 @@ follow temperature. That ratio ties the hot UGF to the cold phase margin.
 
 The model bench (``model``, model/bench.py with the equations in
 model/buffer.py) runs the block benches at its corner through the sign-off
-netlist, with the OTA and trim DAC extracted: trim_step for every bit's step,
+netlist, with every block extracted: trim_step for every bit's step,
 the half step, the offset at code 000000 and the follower's loop gain,
 integrate for the integration gain and the decision offset of the open loop,
 latch_offset for the latch's trip point and kickback, and noise for the input
 density, weighted by one integration period. Ten mismatch draws of
 trimdac_block and latch_offset and forty of offset_reset give the spreads,
 which the model raises to their 95 % upper bound before it draws 10,000 parts
-with a fixed seed. The results are given in the following table (``make model
-CORNER=...`` at tt, slow and fast, the same bench as the sign-off run, and
+with a fixed seed. The results are given in the following table (the sign-off run at tt and
+slow, ``make model CORNER=fast``, the same bench, and
 ``make model-hot`` at ss and ff with 1.08 V and 125 C, corners slow_hot
 and fast_low_hot of review/review.toml). The latch term is the latch's trip point, the nominal
 trip included, over 1 + G.
@@ -626,54 +628,54 @@ trip included, over 1 + G.
      - fast
      - ss, 1.08 V, 125 C
      - ff, 1.08 V, 125 C
-   * - Step, mean of the bit steps, mV
-     - 0.502
-     - 0.424
-     - 0.635
-     - 0.633
-     - 0.616
+   * - Step, mV
+     - 0.507
+     - 0.429
+     - 0.640
+     - 0.639
+     - 0.622
    * - Integration gain (integrate)
-     - 116.3
-     - 123.4
-     - 100.2
-     - 77.0
-     - 91.3
+     - 116.2
+     - 123.3
+     - 100.1
+     - 76.9
+     - 91.1
    * - Decision offset of the open loop, uV
+     - 2.5
+     - 4.2
+     - 1.0
      - 3.2
-     - 4.8
-     - 1.8
-     - 3.8
-     - -3.8
+     - -4.5
    * - Raw offset sigma, drawn / upper bound, mV
-     - 1.19 / 1.47
-     - 1.18 / 1.45
-     - 1.24 / 1.52
-     - 1.25 / 1.54
-     - 1.23 / 1.52
+     - 1.47 / 1.81
+     - 1.44 / 1.77
+     - 1.54 / 1.90
+     - 1.56 / 1.92
+     - 1.54 / 1.90
    * - Unit current sigma, drawn / upper bound, %
-     - 1.73 / 2.84
-     - 2.07 / 3.41
-     - 1.48 / 2.43
-     - 1.82 / 2.99
-     - 1.47 / 2.42
+     - 1.36 / 2.25
+     - 1.65 / 2.71
+     - 1.12 / 1.85
+     - 1.31 / 2.16
+     - 1.12 / 1.85
    * - Latch trip point, nominal, mV
-     - -2.42
-     - -0.99
-     - -4.11
-     - -1.24
-     - -3.39
+     - -1.06
+     - -0.36
+     - -2.07
+     - -0.34
+     - -1.59
    * - Latch sigma, drawn / upper bound, mV
-     - 3.5 / 5.7
-     - 3.2 / 5.3
-     - 4.6 / 7.6
-     - 4.4 / 7.3
-     - 5.7 / 9.5
+     - 3.13 / 5.15
+     - 3.43 / 5.64
+     - 3.12 / 5.14
+     - 3.32 / 5.47
+     - 3.49 / 5.74
    * - Kickback onto out, mV
-     - 26.2
-     - 21.9
-     - 30.2
-     - 24.5
-     - 29.9
+     - 14.9
+     - 15.5
+     - 15.7
+     - 12.9
+     - 14.1
    * - Decision noise (.noise estimate), uV rms
      - 31
      - 27
@@ -687,19 +689,19 @@ trip included, over 1 + G.
      - 100.00
      - 100.00
    * - Residual, 99.9 % point / worst, mV
-     - 0.430 / 0.508
-     - 0.403 / 0.569
-     - 0.565 / 0.724
-     - 0.603 / 0.720
-     - 0.620 / 0.714
+     - 0.375 / 0.415
+     - 0.343 / 0.393
+     - 0.486 / 0.546
+     - 0.505 / 0.618
+     - 0.490 / 0.566
    * - Latch term, 99.9 % point / worst, mV
-     - 0.169 / 0.205
-     - 0.139 / 0.168
-     - 0.269 / 0.325
-     - 0.305 / 0.371
-     - 0.348 / 0.425
+     - 0.143 / 0.175
+     - 0.147 / 0.175
+     - 0.175 / 0.213
+     - 0.228 / 0.270
+     - 0.207 / 0.253
    * - Drift 27 C to 125 C, 99.9 % point / worst, mV
-     - 1.508 / 1.670
+     - 1.787 / 1.939
      -
      -
      -
@@ -713,11 +715,21 @@ latch_offset with the corner's nominal devices, after each calibration. The
 same seed gives the same draw, and the offset before trim read at DC matches
 the transient's record within 1 uV. Over the 24 draws and five nominal runs
 of the sign-off run the model's code equals the transistors' in 28 runs and
-differs by one in the other: fast draw 3, which the model places 0.03 steps
-beyond a code boundary and the transistors one code higher. Fast draw 8 and
-the nominal part at slow lie within 0.1 steps of a boundary and agree. The
-model takes the trip point of the corner's nominal latch, because the draw's
-own latch offset is not measured in calibrate.
+differs by one in the other: fast draw 1, which the model places 0.017 steps
+from a code boundary and the transistors one code higher. At ss and ff with
+1.08 V and 125 C the nominal part and two draws agree in all six runs
+(``signoff sim review/review.toml calibrate --samples 2``). The model takes
+the trip point of the corner's nominal latch, because the draw's own latch
+offset is not measured in calibrate.
+
+The latch sigma read by latch_offset in the buffer (3.1 mV to 3.5 mV over
+the draws above) is larger than the latch's own (1.8 mV to 2.1 mV over
+30 draws, signoff/latch.toml), because the bench holds the code at 100000
+and the open OTA ramps out by each draw's raw offset (up to 0.6 V/us) during
+the latch's few ns of decision. The draws with the steepest rising ramp read
+the most negative trip points (-3.8 mV to -6.9 mV at tt). In a search the
+decisive trials sit near a code boundary, where the ramp is small, so the
+model's latch term is conservative.
 
 6. Review of the built buffer
 -----------------------------
@@ -858,3 +870,106 @@ A third reading found that the model's deck composer let the deck's own
 default of a parameter override the one that signoff sets, so the review run
 of case 4 had released reset at 6 us twice (Design failures, entry 6.5). It
 was repeated (case 4).
+
+7. Review of the re-centred buffer
+----------------------------------
+
+With the route loads in and the OTA re-centred, the netlists, benches, model,
+documents and the sign-off run were read again as at a design review. The
+findings are given in the following table, with the fix and the run that now
+covers each. Every block is extracted in the runs named here unless the row
+says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - 25
+     - The locked dc_gain row named its three out_of_reach records as
+       sentences, which signoff reads as record files, so the row failed
+       where it should stand as out of reach.
+     - high
+     - The lock names review/records/dc_gain_1.txt to dc_gain_3.txt, and
+       the project writes one record an attempt (first cut, the sizings
+       with Rz near 1/gm6, the device sweep), in the form of the
+       dc_gain_hot_low records.
+     - Sign-off run: dc_gain reads 53.22 dB at slow and is noted as unmet
+       and recorded as out of reach with the three records, as
+       dc_gain_hot_low is (48.71 dB at ss, 1.08 V, 125 C). The buffer's run
+       ends SIGNOFF OPEN on these two rows alone.
+   * - 26
+     - The trim DAC's unit sinks sat on their saturation edge: +0.8 mV at
+       slow in the buffer (nominal) and six of eight draws at slow 1.7 mV
+       to 12.0 mV in triode (trimdac_block), because the lift was centred
+       for trim nodes at 0.45 V.
+     - high
+     - Knee replica at 0.9 of the reference current, lift 0.3 um x 2.3 um,
+       steering switches widened so they leave the cascodes their room at
+       ss, 1.08 V, 125 C (Design failures, entries 2.5 to 2.7).
+       trimdac_block holds the trim nodes at vdd less 0.49 V, 0.38 V and
+       0.27 V, the range the buffer reaches, and signoff/trimdac.toml
+       gains a unit-margin and a cascode-margin row over eight draws.
+     - signoff/trimdac.toml (eight draws, extracted): units 39.4 mV and
+       cascodes 127.8 mV at least, at slow, worst DNL 0.184 LSB, output
+       conductance 11.7 nS or less at every level. trimdac_block at the
+       crossings (eight draws, schematic): units 32.7 mV at least
+       (slow_cold_bcs), cascodes 44.1 mV at the levels the buffer reaches
+       at slow_hot. ``make review-op-hot``: units 69.5 mV and cascodes
+       36.7 mV at least in the buffer at slow_hot. The unit sigma reads
+       1.36 % at tt, 1.65 % at slow and 1.12 % at fast (model bench, ten
+       draws), still above the 1 % budget and listed as pending.
+   * - 27
+     - The latch's trip sigma read 3.2 mV to 5.7 mV against the 3.5 mV
+       budget, with cross-coupled devices of 2 um2 each.
+     - medium
+     - Cross-coupled pairs at 16 um / 0.25 um, and a narrow 2 um / 0.5 um
+       tail, so the pair integrates longer before the cross-coupled devices
+       conduct (Design failures, section 3). The latch is drawn
+       mirror-symmetric with common-centroid pairs, and signoff/latch.toml
+       holds its trip sigma over 30 draws.
+     - signoff/latch.toml (latch_trip, 30 draws, extracted): 1.85 mV at
+       tt, 1.93 mV at slow, 1.84 mV at fast, 2.06 mV and 2.13 mV at ss and
+       ff with 1.08 V and 125 C. In the buffer (latch_offset, ten draws of
+       ``signoff sim``): 1.60 mV, 2.03 mV, 1.46 mV, 2.02 mV and 2.00 mV,
+       with a kickback onto out of 12.8 mV to 16.1 mV against 26.2 mV at tt
+       before. The model bench's draws read 3.1 mV to 3.5 mV, which include
+       the OTA's ramp during the decision (section 5).
+   * - 28
+     - Two test assertions could not fail: a maximum compared with the
+       99.9 % point of the same data, and parts_yield compared with
+       calibration_yield on the same draw, which is its definition.
+     - medium
+     - The first now checks the mean of the latch term against
+       sqrt(2/pi) sigma / (1 + G), and the second four parts worked by
+       hand (codes 20, 5, 0 and 63, residuals 0.1, -0.05, 5.25 and
+       -3.25 mV, yield 50 %).
+     - pytest (``make test``), in every CI run.
+   * - 29
+     - Figures that predated the re-centring: case 1 gave fast draw 6 at
+       0.369 mV on a 0.661 mV step, the model bench said the bit errors are
+       read at 0.45 V, and Design failures said the trim nodes sit at
+       0.60 V or more.
+     - low
+     - Restated from the sign-off run and the model bench's block runs.
+     - Case 1 above, Design failures entry 2.3 and model/bench.py.
+   * - 30
+     - At ss, 1.08 V, 125 C the tail kept 5.2 mV of saturation margin at
+       vin 0.7 V, M1 13.5 mV and M6 20.8 mV (nominal), and no draw was run
+       there. The follower's error over the input range after calibration
+       (follow_error_mv) was measured but not published.
+     - medium
+     - ``make review-op-hot`` prints every device's margin over eight draws
+       at ss and ff with 1.08 V and 125 C, and the datasheet gives the
+       error at vin 0.7 V and 0.9 V after calibration at every corner and
+       at both hot low-supply crossings, with the DC gain beside it.
+     - ``make review-op-hot`` (schematic, eight draws, vin 0.7 V and
+       0.9 V): at ss, 1.08 V, 125 C the tail keeps 4.7 mV at least, M1
+       11.8 mV, M2 16.1 mV and M6 19.0 mV, and at ff, 1.08 V, 125 C the
+       tail 83.8 mV, M1 33.9 mV and M6 17.2 mV. No OTA device leaves
+       saturation in a draw. The follower's error is in section 4 of the
+       datasheet.

@@ -209,6 +209,41 @@ corner, and the crossing corners are those of review/review.toml.
    is below 0.05 mV, so the latch was not changed, and the model takes the
    in-circuit figures.
 
+3.6 Trip sigma over its budget
+   The latch's trip sigma read 3.2 mV to 5.7 mV in the buffer over the
+   corners and the hot low-supply crossings, against 3.5 mV. Four times the
+   cross-coupled area at the same W/L took it only from 4.63 mV to 4.37 mV at
+   tt (latch alone, 30 draws, schematic), and 4 um / 2 um gave 9.8 mV,
+   because the trip point follows these devices more closely as their L and
+   gate capacitance grow. A 20 mV gate shift also underestimated the PMOS
+   pair's share (0.05 mV predicted, 0.77 mV from its own draws), so each
+   device group was then judged by its own mismatch draws. The cross-coupled
+   pairs went to 16 um / 0.25 um, and the 4 um / 0.13 um tail in triode,
+   which ran the pair at a low gm/ID, to a narrow one. The pair then
+   integrates longer before the cross-coupled devices conduct, which
+   divides their offset, and the kickback falls with the pair's channel
+   charge.
+
+3.7 Decision too slow for the buffer's trip bench
+   A 1 um / 2 um tail gave 1.6 mV of trip sigma but decided in 12.9 ns at
+   ss, 1.08 V, 125 C, and latch_offset reads comp 12 ns after fire. The
+   bisection then read comp in transit, its draws spread from -95 mV to
+   +68 mV, and the model bench's latch sigma at slow_hot read 85 mV, which
+   also left the model one code below the transistors in three calibrate
+   runs there. The tail is now 2 um / 0.5 um (5.7 ns, 2.1 mV), and
+   latch_offset prints no trip point when comp is still between 10 % and
+   90 % of the supply at its read, so such a run fails.
+
+3.8 Time step in the latch-alone bench
+   latch_trip stopped with "timestep too small" in one of 30 draws at tt.
+   It takes the lower charge tolerance (chgtol = 1e-16) that latch_offset
+   uses.
+
+3.9 Bisection range for a faulty layout
+   With a bisection range of +-32 mV, nine of the 90 draws of the planted
+   out_n fault found no trip point, so the fault was caught only through
+   failed runs. The range is +-64 mV with ten steps, still 0.125 mV.
+
 4. Flow
 -------
 

@@ -42,64 +42,73 @@ The SAR is placed and routed by the kit's OpenROAD flow (`flow/run.sh`, picture 
 
 The blocks are placed as the top level will be, and `ip/core.spice` loads every net between them with the capacitance of its route (0.1 fF/um of Metal3, 10 fF to 20 fF a net). The floorplan and the route lengths are given in section 9 of the datasheet.
 
-The main figures of the OTA at typical are given in the following table (operating point at tt on the schematic for gm1 and gm6, trim_step at tt with the extracted OTA and trim DAC, the model bench's block run of the sign-off run).
+The main figures of the OTA at typical are given in the following table (operating point at tt on the schematic for gm1 and gm6, bias_block of `signoff/bias.toml` for the DAC branch, and trim_step in the model bench's block run of the sign-off run, every block extracted).
 
 | Quantity | Value |
 |---|---|
 | Tail, M7 | 40 and 80 unit fingers against the reference diode's 5, 80 uA and 160 uA by ratio |
 | gm1, gm6 | 416 uS (gm/ID 10.4), 3.4 mS at 171 uA |
 | Rz, Cc | 1.35 kOhm (4.6/gm6), 1.45 pF |
-| DAC unit current Iu | 106 nA, 64 units from a 6.75 uA branch |
-| Trim step, span from code 100000 | 0.501 mV, -16.1 mV to +15.5 mV |
+| DAC unit current Iu | 105 nA, 64 units from a 6.70 uA branch |
+| Trim step, span from code 100000 | 0.507 mV, -16.2 mV to +15.7 mV |
 
 ## 2. Results
 
-The following table gives the figures of the last `make signoff`, the run that CI makes. The buffer's benches simulate the OTA and the trim DAC from their extracted layouts (capacitance only) and the bias, the switches and the latch from their schematics, with junction areas. signoff names such a mixed netlist "schematic" in its report. The worst value over the corners is given, with the corner. The locked corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 125 C, passives bcs). Two crossings are added as corners, slow_cold_bcs_high (ss, 1.32 V, -40 C, passives bcs) and fast_hot_wcs (ff, 1.32 V, 125 C, passives wcs), and two rows are run at 1.08 V and 125 C with ss and ff devices.
+The following table gives the figures of the last `make signoff`, the run that CI makes. The buffer's benches simulate all five blocks from their extracted layouts (capacitance only), joined by the route loads of `ip/core.spice`. signoff names this netlist "schematic" in its table, and "configured" in its values. The worst value over the corners is given, with the corner. The locked corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 125 C, passives bcs). Two crossings are added as corners, slow_cold_bcs_high (ss, 1.32 V, -40 C, passives bcs) and fast_hot_wcs (ff, 1.32 V, 125 C, passives wcs), and two rows are run at 1.08 V and 125 C with ss and ff devices.
 
 | Row | Limit | Result | Corner | Netlist | State |
 |---|---|---|---|---|---|
-| Residual offset, 4 draws at tt | <= 1.0 mV | 0.129 mV | tt | OTA and DAC extracted | met |
-| Residual offset, nominal devices | <= 1.0 mV | 0.213 mV | slow | OTA and DAC extracted | met |
-| Residual offset, 8 draws at tt, slow, fast | <= 1.0 mV | 0.350 mV | fast | OTA and DAC extracted | met |
-| Done after reset release | <= 16 cycles | 14.0 cycles | all | OTA and DAC extracted | met |
-| Follower phase margin, Tian, 2 pF, vin 0.7 V to 0.9 V | >= 55 deg | 64.5 deg (66.6 at the locked corners, fast) | slow_cold_bcs_high | OTA and DAC extracted | met |
-| Open-loop DC gain, vin 0.7 V to 0.9 V | >= 60 dB | 53.2 dB | slow, vin 0.9 V | OTA and DAC extracted | missed, out of reach |
-| Open-loop DC gain at 1.08 V, 125 C | >= 60 dB | 48.7 dB | ss, vin 0.9 V | OTA and DAC extracted | missed, out of reach |
-| Unity-gain frequency, 2 pF | >= 20 MHz | 28.8 MHz (32.9 at the locked corners, fast) | fast_hot_wcs | OTA and DAC extracted | met |
-| Unity-gain frequency at 1.08 V, 125 C | >= 20 MHz | 25.7 MHz | ss | OTA and DAC extracted | met |
-| 0.1 % settling, 0.7 V to 0.9 V and back | <= 200 ns | 33.8 ns | fast_hot_wcs | OTA and DAC extracted | met |
-| Supply current, reference included | <= 300 uA | 282.4 uA | tt | OTA and DAC extracted | met |
-| Input noise at 100 kHz, .noise estimate (stretch) | <= 25 nV/rtHz | 44.0 nV/rtHz | fast | OTA and DAC extracted | missed |
+| Residual offset, 4 draws at tt | <= 1.0 mV | 0.236 mV | tt | extracted | met |
+| Residual offset, nominal devices | <= 1.0 mV | 0.217 mV | slow | extracted | met |
+| Residual offset, 8 draws at tt, slow, fast | <= 1.0 mV | 0.315 mV | fast | extracted | met |
+| Done after reset release | <= 16 cycles | 14.0 cycles | all | extracted | met |
+| Follower phase margin, Tian, 2 pF, vin 0.7 V to 0.9 V | >= 55 deg | 63.9 deg (66.0 at the locked corners, fast) | slow_cold_bcs_high | extracted | met |
+| Open-loop DC gain, vin 0.7 V to 0.9 V | >= 60 dB | 53.2 dB | slow, vin 0.9 V | extracted | missed, out of reach |
+| Open-loop DC gain at 1.08 V, 125 C | >= 60 dB | 48.7 dB | ss, vin 0.9 V | extracted | missed, out of reach |
+| Unity-gain frequency, 2 pF | >= 20 MHz | 28.7 MHz (32.8 at the locked corners, fast) | fast_hot_wcs | extracted | met |
+| Unity-gain frequency at 1.08 V, 125 C | >= 20 MHz | 25.6 MHz | ss | extracted | met |
+| 0.1 % settling, 0.7 V to 0.9 V and back | <= 200 ns | 33.3 ns | fast_hot_wcs | extracted | met |
+| Supply current, reference included | <= 300 uA | 282.6 uA | tt | extracted | met |
+| Input noise at 100 kHz, .noise estimate (stretch) | <= 25 nV/rtHz | 44.0 nV/rtHz | fast | extracted | missed |
 | Calibration yield, 10,000 parts | >= 99.9 % | 100 % | slow | model, block runs extracted | met |
-| Model against transistors, final code, 8 draws | <= 1 LSB | 1 LSB at fast (28 of 29 runs equal) | tt, slow, fast | model and OTA and DAC extracted | met |
-| Offset drift, 27 C to 125 C after a trim at 27 C (stretch) | <= 1.5 mV | 1.51 mV (99.9 % point of 10,000 parts) | tt | model, block runs extracted | missed |
+| Model against transistors, final code, 8 draws | <= 1 LSB | 1 LSB at fast (28 of 29 runs equal) | tt, slow, fast | model and extracted | met |
+| Offset drift, 27 C to 125 C after a trim at 27 C (stretch) | <= 1.5 mV | 1.79 mV (99.9 % point of 10,000 parts) | tt | model, block runs extracted | missed |
 | SAR logic bench, failures | 0 | 0 | | RTL, Verilator | met |
 | SAR outputs unknown after reset | 0 | 0 | | RTL, Icarus | met |
 | SAR routing and antenna violations | 0 | 0 | | OpenROAD flow | met |
 | SAR setup and hold slack, slow and fast, 5 % derate | >= 0 ns | 9.64 ns and 0.131 ns | | OpenROAD flow | met |
 
-The datasheet (Datasheet, in `doc/`) gives the figures with their runs, the calibration timing, the model's yield and drift at each corner and the layouts, with plots made from the same run by `make plots`. The DC gain at a 1.08 V supply with vin 0.9 V is out of reach with this topology, because M6 and the input pair then have less than 0.2 V across them. The analysis and the recorded attempts are in section 4 of the design review. The drawn blocks are signed off on their own, as given in the following table (`signoff run signoff/ota.toml` and `signoff/trimdac.toml`, extracted, every check passed).
+The datasheet (Datasheet, in `doc/`) gives the figures with their runs, the calibration timing, the model's yield and drift at each corner and the layouts, with plots made from the same run by `make plots`. The DC gain at a 1.08 V supply with vin 0.9 V is out of reach with this topology, because M6 and the input pair then have less than 0.2 V across them. The analysis and the recorded attempts are in section 4 of the design review. Every drawn block is signed off on its own, as given in the following table (`signoff run signoff/NAME.toml` for ota, trimdac, latch, tgate and bias, extracted, every check passed, in the CI run).
 
 | Block | Area | Row | Limit | Result |
 |---|---|---|---|---|
 | ota | 227.0 um x 143.9 um, 32,660 um2 | UGF of the OTA with its bias block, trim DAC, S_fb and latch, 2 pF, vin 0.8 V | >= 20 MHz | 33.4 MHz at fast |
-| trimdac | 82.2 um x 100.2 um, 8,244 um2 | worst DNL fed by the bias block, 8 draws at each corner | <= 0.5 LSB | 0.134 LSB at slow |
+| trimdac | 82.2 um x 101.1 um, 8,318 um2 | worst DNL fed by the bias block, 8 draws at each corner | <= 0.5 LSB | 0.184 LSB at slow |
+| | | least unit margin over saturation, 8 draws, three trim levels | >= 30 mV | 39.4 mV at slow |
+| | | least cascode margin over saturation, 8 draws, three trim levels | >= 30 mV | 127.8 mV at slow |
+| latch | 55.7 um x 160.9 um, 8,958 um2 | trip point sigma, 30 draws | <= 3.5 mV | 1.93 mV at slow |
+| | | trip point sigma at 1.08 V, 125 C, 30 draws | <= 3.5 mV | 2.13 mV at ff |
+| | | trip point magnitude of every draw | <= 10.5 mV | 6.81 mV at fast |
+| | | decision time, 1 mV overdrive | <= 250 ns | 4.69 ns at slow |
+| tgate | 10.6 um x 8.9 um, 94 um2 | worst on-resistance over 0.7 V to 0.9 V | <= 1.5 kOhm | 1.13 kOhm at slow |
+| bias | 67.8 um x 71.3 um, 4,834 um2 | DAC branch, 64 times the unit current, nominal and 8 draws | >= 3 uA | 6.25 uA at fast |
+| | | bias branches with iref | <= 30 uA | 23.9 uA at slow |
 
-The DRC logs of both runs show that the kit's deck ran LU.b (substrate ties within 20 um of every N+ area) and the wide-metal spacing rules M1.e, M2.e to M5.e and TM2.bR, with no violation.
+The DRC logs of all five runs show that the kit's deck ran LU.b (substrate ties within 20 um of every N+ area) and the wide-metal spacing rules M1.e, M2.e to M5.e and TM2.bR, with no violation.
 
 Open items, including the parts not built yet, are listed in `signoff/pending`, which CI prints. Design failures met so far, with their cause and fix, are kept in Design failures, and the faults found by the design review and the crossings, with the run that covers each, in Design review (both in `doc/`).
 
 ## 3. Trim step and span
 
-The trim step is 2·Iu/gm1, and Iu is mirrored from the temperature-flat reference, so the step follows 1/gm1. The specification's 0.5 mV steps over ±16 mV hold at typical only. The step and span at each corner are given in the following table (trim_step bench, nominal devices, extracted OTA and trim DAC: the model bench's block runs of the sign-off run at tt and slow, of `make model CORNER=fast` and of `make model-hot`). The span is the offset change from the reset code 100000 down to 000000 and up to 111111.
+The trim step is 2·Iu/gm1, and Iu is mirrored from the temperature-flat reference, so the step follows 1/gm1. The specification's 0.5 mV steps over ±16 mV hold at typical only. The step and span at each corner are given in the following table (trim_step bench, nominal devices, every block extracted: the model bench's block runs of the sign-off run at tt and slow, of `make model CORNER=fast` and of `make model-hot`). The span is the offset change from the reset code 100000 down to 000000 and up to 111111.
 
 | Corner | Step | Span |
 |---|---|---|
-| tt | 0.501 mV | -16.1 mV to +15.5 mV |
-| slow | 0.424 mV | -13.6 mV to +13.1 mV |
-| fast | 0.634 mV | -20.3 mV to +19.6 mV |
-| ss, 1.08 V, 125 C | 0.632 mV | -20.2 mV to +19.6 mV |
-| ff, 1.08 V, 125 C | 0.615 mV | -19.7 mV to +19.1 mV |
+| tt | 0.507 mV | -16.2 mV to +15.7 mV |
+| slow | 0.429 mV | -13.7 mV to +13.3 mV |
+| fast | 0.640 mV | -20.5 mV to +19.9 mV |
+| ss, 1.08 V, 125 C | 0.639 mV | -20.4 mV to +19.8 mV |
+| ff, 1.08 V, 125 C | 0.622 mV | -19.9 mV to +19.3 mV |
 
 ## 4. Use
 
