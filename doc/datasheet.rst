@@ -315,14 +315,15 @@ clock edge that the synchroniser takes, so the time from reset release to done
 depends on where in the period reset is released. It lies between 13.5 and
 14.5 periods over seven release phases (logic bench, RTL), and the transistors
 give 13.52 to 14.48 periods over four phases, with code 31 at each (``make
-release-phase``, tt, nominal part, extracted). With the sign-off's release at
+release-phase``, tt, nominal part, OTA and trim DAC extracted, run before the
+trim DAC's lift and the latch were changed and not repeated since). With the sign-off's release at
 6 us it is 14.0 periods at every corner (calibrate, extracted). rst_n must be
 held low for at least 5 us after vdd and iref have reached their final values,
-because the DAC's gate line charges from a 6.75 uA branch. The calibrate deck
+because the DAC's gate line charges from a 6.7 uA branch. The calibrate deck
 ramps both over 1 us and releases reset at 6 us. Released at 20 us instead,
 the nominal part and two mismatch draws end on the same codes (``make
-reset-late``, tt), and vbdac moves by less than 1 mV after release
-(vbdac_drift_mv of calibrate, 0.73 mV at most). A calibration at tt is shown
+reset-late``, tt, run with the previous trim DAC and latch), and vbdac moves by less than 1 mV after release
+(vbdac_drift_mv of calibrate, 0.73 mV at most in the sign-off run). A calibration at tt is shown
 in the following figure (calibrate, nominal devices, extracted).
 
 .. image:: calibration.png

@@ -152,7 +152,8 @@ corner, and the crossing corners are those of review/review.toml.
    0.6 um). The least cascode margin in the buffer at slow_hot is then
    36.7 mV over eight draws (oppoint, schematic), and the phase margin at
    slow_cold_bcs_high reads 64.1 deg against 64.5 deg before (loopgain,
-   nominal), from the larger drain capacitance on the trim nodes.
+   nominal, OTA and DAC extracted), from the larger drain capacitance on the
+   trim nodes. The sign-off run with every block extracted gives 63.9 deg.
 
 2.7 Lift that grows faster than the unit edge
    Lengthening the lift raised the hot drains almost twice as much as the

@@ -13,9 +13,9 @@ xmd   iref   iref   vss    vss  sg13_lv_nmos w=20u   l=12u ng=5  as=6.8p   ad=6.
 xriso iref   vbn    vss         rppd w=1u l=2u b=0
 
 * ---- DAC branch ----
-* 6.75 uA at tt, not the 5.25 uA of the width ratio, because one 10.5u finger
-* does not scale from the diode's 4u fingers. Iu = Ibranch/64 = 106 nA sets a
-* trim step of 0.50 mV at typical.
+* 6.7 uA at tt, not the 5.25 uA of the width ratio, because one 10.5u finger
+* does not scale from the diode's 4u fingers. Iu = Ibranch/64 = 105 nA sets a
+* trim step of 0.51 mV at typical.
 xmbr  pbd    vbn    vss    vss  sg13_lv_nmos w=10.5u l=12u ng=1  as=3.57p  ad=3.57p  ps=21.68u pd=21.68u
 * 1:1 PMOS mirror, L 2u for matching. Each finger is drawn alone, ABBA
 * between dummies, so the drains have no shared diffusion either.

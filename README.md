@@ -120,7 +120,7 @@ Pass the tests (the measurement code's pytest cases, then every sign-off configu
 
     make check
 
-Both commands build what they need on a fresh clone: the SAR library for d_cosim, the layouts of the drawn blocks and a Python environment under `build/venv` with numpy, scipy, pytest and matplotlib, which every recipe puts first on PATH. `.ci/run` installs the system packages, checks that every tool is present, and runs `make demo`, then `make check`. The SAR's own benches run with `make logic` (the self-checking Verilator bench and the Icarus reset test) and `make flow` (the kit's OpenROAD flow, then `make flow-png` for the picture in `flow/`). `make model CORNER=fast` runs the model bench at one corner and `make model-hot` at ss and ff with 1.08 V and 125 C, `make gmid` draws the gm/ID charts of the lv devices, `make release-phase` runs calibrate with reset released at four phases of the clock, and `make plots` draws the datasheet's plots from the last `make signoff`. `make layout` writes the GDS of the drawn blocks under `build/layout/`, and `make layout-png` renews the pictures in `layout/`. The design review's one-off runs are `make review` (outside CI). Among them, `make blocks CORNER=slow` runs each block's shortest bench at one corner and `make crossings` runs the block benches and the buffer's benches at the crossings of `review/review.toml`.
+Both commands build what they need on a fresh clone: the SAR library for d_cosim, the layouts of the drawn blocks and a Python environment under `build/venv` with numpy, scipy, pytest and matplotlib, which every recipe puts first on PATH. `.ci/run` installs the system packages, checks that every tool is present, and runs `make demo`, then `make check`. The SAR's own benches run with `make logic` (the self-checking Verilator bench and the Icarus reset test) and `make flow` (the kit's OpenROAD flow, then `make flow-png` for the picture in `flow/`). `make model CORNER=fast` runs the model bench at one corner and `make model-hot` at ss and ff with 1.08 V and 125 C, `make gmid` draws the gm/ID charts of the lv devices, `make release-phase` runs calibrate with reset released at four phases of the clock, and `make plots` draws the datasheet's plots from the last `make signoff`. `make layout` writes the GDS of the drawn blocks under `build/layout/`, and `make layout-png` renews the pictures in `layout/`. The design review's one-off runs are `make review` (outside CI). Among them, `make review-op-hot` prints every device's saturation margin over eight draws at ss and ff with 1.08 V and 125 C, `make blocks CORNER=slow` runs each block's shortest bench at one corner and `make crossings` runs the block benches and the buffer's benches at the crossings of `review/review.toml`.
 
 ## 5. Tools
 
