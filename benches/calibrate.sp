@@ -25,6 +25,11 @@ rvcm      vcm_src  vcm 1k
 vclk      clk      0   pulse(0 {vdd} {period / 2} 1n 1n {period / 2 - 1n} {period})
 vrst      rst_n    0   pwl(0 0 {t_release} 0 {t_release + 1n} {vdd})
 
+* ---- modes tied off: no cal, no load ------------------------------------------------
+vcal      cal      0   0
+vload     load     0   0
+vcode_in  code_in  0   0
+
 * ---- buffer -------------------------------------------------------------------
 .include ip/core.spice
 xcore     vdd 0 iref vin vcm out out
@@ -33,11 +38,15 @@ cload     out  0  2p
 ccomp     comp 0  5f
 
 * ---- SAR through d_cosim ------------------------------------------------------
-abits_in  [clk rst_n comp] [dclk drst_n dcomp]  to_logic
-adut      [dclk drst_n dcomp]
-+         [dt5 dt4 dt3 dt2 dt1 dt0 dsel_in dsel_cm dclose_fb dopen_fb dfire ddone]  sar
-abits_out [dt5 dt4 dt3 dt2 dt1 dt0 dsel_in dsel_cm dclose_fb dopen_fb dfire ddone]
-+         [t5 t4 t3 t2 t1 t0 sel_in sel_cm close_fb open_fb fire done]  to_analog
+abits_in  [clk rst_n comp cal load code_in code_in code_in code_in code_in code_in]
++         [dclk drst_n dcomp dcal dload dci5 dci4 dci3 dci2 dci1 dci0]  to_logic
+adut      [dclk drst_n dcomp dcal dload dci5 dci4 dci3 dci2 dci1 dci0]
++         [dt5 dt4 dt3 dt2 dt1 dt0 dsel_in dsel_cm dclose_fb dopen_fb dfire ddone
++          dc5 dc4 dc3 dc2 dc1 dc0 drange]  sar
+abits_out [dt5 dt4 dt3 dt2 dt1 dt0 dsel_in dsel_cm dclose_fb dopen_fb dfire ddone
++          dc5 dc4 dc3 dc2 dc1 dc0 drange]
++         [t5 t4 t3 t2 t1 t0 sel_in sel_cm close_fb open_fb fire done
++          c5 c4 c3 c2 c1 c0 range]  to_analog
 
 .model sar       d_cosim    simulation = "$ROOT/build/sar/sar_cosim.so"
 .model to_logic  adc_bridge in_low = {vdd / 2} in_high = {vdd / 2}
@@ -48,7 +57,7 @@ abits_out [dt5 dt4 dt3 dt2 dt1 dt0 dsel_in dsel_cm dclose_fb dopen_fb dfire ddon
 .options method = gear reltol = 1e-4
 .tran 1n {t_stop}
 .save v(vdd) v(out) v(vin) v(vcm) v(xcore.vbdac) v(rst_n) v(open_fb) v(done)
-+     v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vsupply)
++     v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(range) i(vsupply)
 
 .control
 set filetype = binary

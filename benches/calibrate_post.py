@@ -69,6 +69,7 @@ def main():
         "reset_correction_lsb": 0.25,
         "final_code":          final_code,
         "code_change":         final_code - code_at_done,
+        "range_flag":          int(value_at(time, plot["v(range)"], time[-1]) > half),
         "follow_error_mv":     follow * 1e3,
         "first_slope_v_per_us": slopes[0] * 1e-6,
         "second_slope_v_per_us": slopes[1] * 1e-6,

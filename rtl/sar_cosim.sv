@@ -8,18 +8,19 @@
 `timescale 1ns/1ps
 
 module sar_cosim (
-    input  logic [2:0]  digital_in,
-    output logic [11:0] digital_out
+    input  logic [10:0] digital_in,
+    output logic [18:0] digital_out
 );
 
-    logic       clk, rst_n, comp;
-    logic [5:0] trim;
-    logic       sel_in, sel_cm, close_fb, open_fb, fire, done;
+    logic       clk, rst_n, comp, cal, load;
+    logic [5:0] code_in;
+    logic [5:0] trim, code;
+    logic       sel_in, sel_cm, close_fb, open_fb, fire, done, range;
 
-    assign {clk, rst_n, comp} = digital_in;
+    assign {clk, rst_n, comp, cal, load, code_in} = digital_in;
 
     sar core (.*);
 
-    assign digital_out = {trim, sel_in, sel_cm, close_fb, open_fb, fire, done};
+    assign digital_out = {trim, sel_in, sel_cm, close_fb, open_fb, fire, done, code, range};
 
 endmodule
