@@ -23,7 +23,9 @@ export HOLD_SLACK_MARGIN  = 0.1
 # and its TopMetal straps (13.6 um offset, 75.6 um pitch) need a core 54 um wide.
 export DIE_AREA           = 0 0 96.00 94.50
 export CORE_AREA          = 17.76 17.01 78.24 77.49
-export PLACE_DENSITY      = 0.45
+# Buffered ports and fanout bring the cells to 0.68 of the core, the least
+# density the placer can reach.
+export PLACE_DENSITY      = 0.70
 export MAKE_TRACKS        = $(FLOW_DIR)/make_tracks.tcl
 
 # ---- clock tree ---------------------------------------------------------------

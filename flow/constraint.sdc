@@ -29,13 +29,27 @@ set_max_fanout 8 [current_design]
 set_input_delay -clock clk -max 50.0 [get_ports comp]
 set_input_delay -clock clk -min 0.0  [get_ports comp]
 
-# rst_n only clears the two-flop synchroniser, whose release is asynchronous
-# to clk. Its wire to both flops keeps a bound instead of a recovery check,
-# and has no removal check.
+# rst_n only clears the synchronisers and the recalled flag, whose release is
+# asynchronous to clk. Its wire to their flops keeps a bound instead of a
+# recovery check, and has no removal check.
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
+# cal and load are requests from the controller, asynchronous to clk, and
+# enter their own two-flop synchronisers as data. They get no input delay,
+# only the same bound on their wire as rst_n.
+set_max_delay 10.0 -ignore_clock_latency -from [get_ports {cal load}]
+set_false_path -hold -from [get_ports {cal load}]
+
+# code_in is held steady from before the load edge until done, at least three
+# periods, and the trim register samples it on a falling edge behind the load
+# synchroniser. A bound on its wire stands in for a multicycle path to clk.
+set_max_delay 10.0 -ignore_clock_latency -from [get_ports {code_in[*]}]
+set_false_path -hold -from [get_ports {code_in[*]}]
+
 # ---- outputs ------------------------------------------------------------------
-# switch enables, trim code and fire drive the analog blocks' own inverters
+# Switch enables, trim code and fire drive the analog blocks' own inverters.
+# code and range are read by the controller while done is high, through pins
+# like the others, so they share the same budget.
 set_output_delay -clock clk -max 100.0 [all_outputs]
 set_output_delay -clock clk -min 0.0   [all_outputs]
