@@ -12,8 +12,11 @@ module sar_reset;
     logic       clk;
     logic       rst_n;
     logic       comp;
-    logic [5:0] trim;
-    logic       sel_in, sel_cm, close_fb, open_fb, fire, done;
+    logic       cal;
+    logic       load;
+    logic [5:0] code_in;
+    logic [5:0] trim, code;
+    logic       sel_in, sel_cm, close_fb, open_fb, fire, done, range;
 
     sar dut (.*);
 
@@ -30,15 +33,17 @@ module sar_reset;
         comp = trim > 6'd37;
 
     // ---- probes --------------------------------------------------------------
-    logic [11:0] outputs;
-    logic [11:0] ever_unknown = '0;
-    int          probes = 0;
+    localparam int WIDTH = 19;
 
-    assign outputs = {trim, sel_in, sel_cm, close_fb, open_fb, fire, done};
+    logic [WIDTH-1:0] outputs;
+    logic [WIDTH-1:0] ever_unknown = '0;
+    int               probes = 0;
+
+    assign outputs = {trim, sel_in, sel_cm, close_fb, open_fb, fire, done, code, range};
 
     task automatic probe();
         probes++;
-        for (int k = 0; k < 12; k++)
+        for (int k = 0; k < WIDTH; k++)
             if (outputs[k] !== 1'b0 && outputs[k] !== 1'b1)
                 ever_unknown[k] = 1'b1;
     endtask
@@ -54,7 +59,10 @@ module sar_reset;
 
     // ---- sequence ------------------------------------------------------------
     initial begin
-        rst_n = 1'b0;
+        rst_n   = 1'b0;
+        cal     = 1'b0;
+        load    = 1'b0;
+        code_in = 6'b010110;
 
         // power-up reset and a full search
         probe_edges(5);
@@ -62,6 +70,37 @@ module sar_reset;
         rst_n = 1'b1;
         #(PROBE); probe();
         probe_edges(20);
+
+        // cal restart after done, then a load while done is high
+        #(120.0);
+        cal = 1'b1;
+        probe_edges(2);
+        #(80.0);
+        cal = 1'b0;
+        probe_edges(20);
+        #(200.0);
+        load = 1'b1;
+        probe_edges(4);
+        load = 1'b0;
+        probe_edges(2);
+
+        // load at release, then cal with load still high
+        #(60.0);
+        rst_n   = 1'b0;
+        load    = 1'b1;
+        code_in = 6'b111111;
+        #(PROBE); probe();
+        probe_edges(2);
+        #(170.0);
+        rst_n = 1'b1;
+        #(PROBE); probe();
+        probe_edges(6);
+        #(310.0);
+        cal = 1'b1;
+        probe_edges(20);
+        cal  = 1'b0;
+        load = 1'b0;
+        probe_edges(2);
 
         // reset after done, then in the middle of a search
         #(60.0);
@@ -76,7 +115,7 @@ module sar_reset;
         #(PROBE); probe();
         probe_edges(2);
 
-        $display("%0d probes, unknown bits %b (trim[5:0] sel_in sel_cm close_fb open_fb fire done)",
+        $display("%0d probes, unknown bits %b (trim[5:0] sel_in sel_cm close_fb open_fb fire done code[5:0] range)",
                  probes, ever_unknown);
         $display("unknown_outputs = %0d", $countones(ever_unknown));
         $finish;
