@@ -28,9 +28,11 @@ module sar_check;
     localparam int  PHASES              = 7;
     localparam real RELEASE_NS [PHASES] = '{1.0, 63.0, 125.0, 250.0, 251.0, 377.0, 499.0};
 
-    // hold times of a cal or load request, in periods from its rising edge
+    // Hold times of a cal or load request, in periods from its rising edge.
+    // From none of the phases above does a request fall on a rising edge,
+    // where the bench would race the synchroniser.
     localparam int  HOLDS               = 5;
-    localparam real HOLD_PERIODS [HOLDS] = '{1.002, 1.5, 3.0, 7.25, 40.0};
+    localparam real HOLD_PERIODS [HOLDS] = '{1.01, 1.55, 3.0, 7.25, 40.0};
 
     localparam real EPSILON_MV          = 1.0e-4;      // either side of a code boundary
 
@@ -680,7 +682,7 @@ module sar_check;
         if (by_cal) begin
             search_from_reset(raw, case_index);
             cal_rise_ns = rising_after($realtime) + RELEASE_NS[(phase + 3) % PHASES];
-            pulse_cal(cal_rise_ns, PERIOD * 1.5);
+            pulse_cal(cal_rise_ns, HOLD_PERIODS[1] * PERIOD);
             walk_normal(SYNC_EDGES, trim, 0, trim);
             enter_restart(cal_rise_ns, restart_ns);
             wait (pulses_pending == 0);
