@@ -9,8 +9,8 @@ mostly-null datasheet
 --------------
 
 mostly-null is a unity-gain buffer for IHP SG13G2 (sg13_lv devices) that
-trims its own input offset once, at start-up and at the temperature where it
-runs. It drives 2 pF, such as the sampling capacitor of an ADC, from 1.08 V
+trims its own input offset at start-up, at the temperature where it runs, and
+again whenever the system asks. It drives 2 pF, such as the sampling capacitor of an ADC, from 1.08 V
 to 1.32 V and from -40 C to 125 C.
 
 A two-stage Miller OTA (NMOS input pair, PMOS mirror, PMOS common source with
@@ -39,7 +39,9 @@ cell switched by done centres the final error within half a step.
                     --vbn----> ota    ^ trim[5:0], th = done
                                       |
       vcm, out ---> latch --comp--> sar ---> switch enables, fire, done
-                      ^ fire          ^ clk 2 MHz, rst_n
+                      ^ fire          ^  |
+                                      |  +--> code[5:0], range
+                  clk 2 MHz, rst_n, cal, load, code_in[5:0]
 
 2. Pins
 -------
@@ -80,6 +82,26 @@ The pins of the buffer are listed in the following table.
    * - done
      - output
      - high once the trim code is final and the buffer follows vin
+   * - cal
+     - input
+     - a rising edge while done is high starts a new calibration
+   * - load
+     - input
+     - high at reset release, or a rising edge while done is high, takes
+       code_in in place of a search
+   * - code_in[5:0]
+     - input
+     - trim code to load, held from before load rises until done is high
+   * - code[5:0]
+     - output
+     - trim code in use, valid while done is high
+   * - range
+     - output
+     - high with done when the final code is 000000 or 111111
+
+cal and load pass through two-flop synchronisers, as rst_n does, so they may
+change at any time. code_in is not synchronised and must be steady while it is
+taken (section 6).
 
 3. Operating conditions
 -----------------------
@@ -119,7 +141,7 @@ the crossings named with them.
 The following table gives the worst figure over the corners of the sign-off
 run (``make signoff``, the run that CI makes), with the corner where it
 occurs. All five blocks are simulated from their extracted layouts
-(capacitance only), joined by the route loads of the top level (section 9).
+(capacitance only), joined by the route loads of the top level (section 10).
 Two crossings are sign-off corners as well:
 slow_cold_bcs_high (ss, 1.32 V, -40 C, bcs passives) and fast_hot_wcs (ff,
 1.32 V, 125 C, wcs passives).
@@ -334,7 +356,108 @@ is read at the reset code 100000, whose net correction is a quarter step.
 
 .. image:: offset_trim.png
 
-6. Trim step and span
+6. Modes
+--------
+
+After reset the buffer calibrates as in section 5 and keeps its code. Four
+more modes serve the system's controller, and they are logic in the SAR
+alone: no analog block changes for them. They are listed in the following
+table, with times in clock periods from the edge of the request.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 26 34 20
+
+   * - Mode
+     - Request
+     - Sequence
+     - done
+   * - Calibration
+     - rst_n released, load low
+     - search as in section 5
+     - rises 13.5 to 14.5 periods after release
+   * - Load at reset release
+     - rst_n released, load high
+     - code_in taken with th high half a period after the third rising
+       edge, no search
+     - rises 2.5 to 3.5 periods after release
+   * - Re-calibration
+     - cal rising edge, done high
+     - the reset synchroniser is cleared, then a search as after reset
+     - falls 2 to 3 periods after cal, rises 14.5 periods later
+   * - Load in normal mode
+     - load rising edge, done high
+     - code_in taken 1.5 to 2.5 periods after load rises
+     - stays high
+   * - Readback
+     - none
+     - code[5:0] gives the code in use
+     - high while code is valid
+
+A cal or load edge while done is low (during a search or a load at release)
+is ignored. A request is judged when it leaves its synchroniser, two rising
+edges after it rises, so a cal raised within the last 2.5 periods of a search
+starts a new one just after done rises, and a load raised within the last 2
+periods replaces the searched code. A search started by cal ignores the
+level of load, so a controller may leave load high after a load at release. range is taken with
+done, from the final code, and falls with it. It is high for a part whose
+offset lies beyond the trim span, and so also for a wrong vcm or a failed
+latch, which the controller can then report instead of using a large offset.
+
+A re-calibration is drawn in the following sketch. The follower leaves
+normal mode on the third rising edge after cal, when done falls, closes on
+vcm at code 100000, and is unavailable for about 7.3 us (14.5 periods).
+
+.. code-block:: text
+
+   clk      _|~|_|~|_|~|_|~|_|~|_|~|_   ...   _|~|_|~|_|~|_
+   cal      __|~~~~~~~~~~~~~~~~~~~~~~~~   ...   ~~~~~~~~~~~~
+   done     ~~~~~~~~~~|_______________   ...   ______|~~~~~
+   code       final   | 100000 | trials  ...        | new
+   inp        vin     | vcm                          | vin
+                      <------------ 14.5 periods ---->
+
+A load in normal mode changes the code on the falling edge half a period
+after the load synchroniser's second flop has taken the edge. code_in is not
+synchronised, so it must be steady from before load rises until done is high
+(load at release) or until the code has changed (load in normal mode), at
+least three periods.
+
+The logic bench (``make logic``, RTL in Verilator) walks each mode edge by
+edge against its model of the integrator and latch, and the reset test
+(Icarus) probes every output for unknowns. Their cases are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 12
+
+   * - Case
+     - Runs
+   * - Search after reset, four DAC step sets, five latch offsets
+     - 2,640
+   * - Re-calibration after done, offset changed between the searches
+     - 140
+   * - cal edge during a search, at edges 1 to 13
+     - 104
+   * - load edge during a search
+     - 52
+   * - Load at reset release, eight codes, seven release phases
+     - 56
+   * - Load while done is high
+     - 28
+   * - cal held high through reset
+     - 28
+   * - cal with load held high
+     - 28
+
+Every case ends with no failure, and the reset test finds no unknown output.
+Load at release gives done 2.50 to 3.50 periods after release, and a
+re-calibration gives done exactly 14.5 periods after done falls. Of the cal
+edges raised during a search, 88 were ignored and 16, raised in its last
+periods, started a new search after done.
+
+7. Trim step and span
 ---------------------
 
 The trim step is 2·Iu/gm1, and Iu is mirrored from the reference, so the step
@@ -366,7 +489,7 @@ and slow, of ``make model CORNER=fast`` and of ``make model-hot``).
      - 0.622 mV
      - -19.9 mV to +19.3 mV
 
-7. Yield and drift
+8. Yield and drift
 ------------------
 
 The model (model/buffer.py) draws 10,000 parts at a corner with the raw
@@ -427,7 +550,7 @@ residuals of the 10,000 parts at slow are shown in the following figure
 
 .. image:: model_residual.png
 
-8. Layout
+9. Layout
 ---------
 
 Every analog block is drawn by a klayout.db script in layout/, which places
@@ -472,9 +595,9 @@ following table (sign-off run of each block's configuration).
      - 4,834 um2
      - DRC, LVS (signoff/bias.toml)
    * - sar
-     - 96.0 um x 94.5 um die, 99 cells
+     - 96.0 um x 94.5 um die, 162 cells (23 flops)
      - 9,072 um2
-     - routing and antenna, no violation; setup slack 9.64 ns, hold slack 0.131 ns at slow and fast with a 5 % derate
+     - routing and antenna, no violation; setup slack 8.92 ns, hold slack 0.120 ns at slow and fast with a 5 % derate
 
 .. image:: ../layout/ota.png
 
@@ -488,8 +611,8 @@ following table (sign-off run of each block's configuration).
 
 .. image:: ../flow/sar.png
 
-9. Floorplan and route loads
-----------------------------
+10. Floorplan and route loads
+-----------------------------
 
 The five blocks are placed as in the following sketch, so that the nets which
 set the poles stay short. Every block is shown at its drawn size.
@@ -566,7 +689,7 @@ in the top level, while each block's own wiring comes from its extraction.
      - 200 um
      - 20 fF
 
-10. Device charts
+11. Device charts
 -----------------
 
 The devices are sized from gm/ID charts of the kit's lv transistors, swept
@@ -645,7 +768,7 @@ finger, so the DAC's 0.3 um unit, whose narrow-width effect it does not hold,
 is sized from its own operating point (trimdac_block) rather than from the
 chart.
 
-11. Open items
+12. Open items
 --------------
 
 The following items stand open in the pending list, which CI prints.

@@ -767,7 +767,7 @@ named here unless the row says schematic.
        trimp and trimn and 20 fF on inn the phase margin at
        slow_cold_bcs_high fell from 56.8 deg to 55.9 deg.
      - high
-     - Floorplan (Datasheet, section 9) and a wire load on each of the nine
+     - Floorplan (Datasheet, section 10) and a wire load on each of the nine
        nets between blocks, from its route length at 0.1 fF/um. The OTA was
        re-centred with the loads in place (section 4, third table): tail
        80 uA, M6 360 um / 0.35 um, Rz 1.35 kOhm.

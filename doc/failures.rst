@@ -261,6 +261,20 @@ corner, and the crossing corners are those of review/review.toml.
    the OTA's copy. Each layout is now built with a TMPDIR of its own, and
    three builds of both at once ran clean.
 
+4.3 New inputs left untimed
+   The first flow run of the SAR with its modes met all three rows with the
+   old constraints, but cal, load and code_in were not timed at all, and
+   OpenSTA's check_setup listed them. Each now has a 10 ns bound on its
+   wire and no hold check, with the reason beside it in the constraints
+   (synchroniser inputs, and a code held steady across the load).
+
+4.4 Placement target overridden
+   With 23 flops and 30 ports the cells need 0.68 of the core once the
+   ports and fanout are buffered, so the placer raised the 0.45 target by
+   itself (GPL-0302) and the configured value meant nothing. The target is
+   now 0.70. The block still routes with no violation, and the flow takes
+   about one minute instead of two.
+
 5. Logic
 --------
 
@@ -280,6 +294,19 @@ corner, and the crossing corners are those of review/review.toml.
    phase[0] and not (phase[1] and decided), which holds high while only
    phase[1] moves. The zero-delay benches cannot show such a pulse, and no
    gate-level simulation was run.
+
+5.3 Requests ending on a clock edge
+   Two of the logic bench's hold times for cal and load (1.002 and 1.5
+   periods, raised 499 ns and 250 ns after a rising edge) dropped the
+   request exactly on a rising edge, so the result depended on the
+   simulator's event order. No check failed, but such a case proves
+   nothing. The hold times are now 1.01 and 1.55 periods.
+
+5.4 Bench keyword and width
+   The extended logic bench did not build. A task argument was named
+   before, which SystemVerilog reserves, and an int used as a condition
+   raised WIDTHTRUNC, which the build treats as an error. The argument is
+   renamed and the condition compares with zero.
 
 6. Model
 --------

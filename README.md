@@ -1,8 +1,8 @@
 # mostly-null
 
-mostly-null is a unity-gain buffer on IHP SG13G2 (sg13_lv devices, 1.2 V) that trims its own input offset once, at start-up, at the temperature where it runs. It drives 2 pF, such as the sampling capacitor of an ADC, and is meant for an automotive sensor interface from 1.08 V to 1.32 V and -40 C to 125 C.
+mostly-null is a unity-gain buffer on IHP SG13G2 (sg13_lv devices, 1.2 V) that trims its own input offset at start-up, at the temperature where it runs, and again whenever the system asks. It drives 2 pF, such as the sampling capacitor of an ADC, and is meant for an automotive sensor interface from 1.08 V to 1.32 V and -40 C to 125 C.
 
-A two-stage Miller OTA runs as a follower. At start-up a SAR search sets a 6-bit steering current DAC in the OTA's mirror load. For each bit the loop is opened with both inputs at the 0.8 V common mode, the offset is integrated on the Miller capacitor for one 500 ns period, and a StrongARM latch reads its sign. A half-unit DAC cell, switched by done, centres the final error within half a step.
+A two-stage Miller OTA runs as a follower. At start-up a SAR search sets a 6-bit steering current DAC in the OTA's mirror load. For each bit the loop is opened with both inputs at the 0.8 V common mode, the offset is integrated on the Miller capacitor for one 500 ns period, and a StrongARM latch reads its sign. A half-unit DAC cell, switched by done, centres the final error within half a step. A rising edge on cal repeats the search at the present temperature, load takes a stored code (code_in) in place of the search, code[5:0] reads the code in use back, and range flags a code at either end of the span (section 6 of the datasheet).
 
 ## 1. Block diagram
 
@@ -23,7 +23,9 @@ A two-stage Miller OTA runs as a follower. At start-up a SAR search sets a 6-bit
                  --vbn----> ota    ^ trim[5:0], th
                                    |
    vcm, out ---> latch --comp--> sar ---> switch enables, fire, done
-                   ^ fire          ^ clk 2 MHz, rst_n
+                   ^ fire          ^  |
+                                   |  +--> code[5:0], range
+               clk 2 MHz, rst_n, cal, load, code_in[5:0]
 ```
 
 The blocks are listed in the following table. Each is one hand-written SPICE subcircuit in `ip/`, except the trim DAC, whose regular array is typed out by `ip/trimdac_gen.py` beside it. Every analog block is drawn by a short klayout.db script in `layout/`, which places the kit's PCells one at a time.
@@ -35,12 +37,12 @@ The blocks are listed in the following table. Each is one hand-written SPICE sub
 | trimdac | ip/trimdac.spice | layout/trimdac.py | 63 unit sinks and a half unit, a cascode finger per unit, steering switches |
 | tgate | ip/tgate.spice | layout/tgate.py | CMOS transmission gate with its own enable inverters (four instances) |
 | latch | ip/latch.spice | layout/latch.py | StrongARM comparator with an SR output latch |
-| sar | rtl/sar.sv | | Reset synchroniser, integrate and decide sequence, done |
+| sar | rtl/sar.sv | | Reset and request synchronisers, integrate and decide sequence, done, code load and readback, range |
 | core | ip/core.spice | | Top-level wiring, included by the benches |
 
 The SAR is placed and routed by the kit's OpenROAD flow (`flow/run.sh`, picture in `flow/sar.png`). The calibration model is `model/buffer.py`, whose parameters come from the block benches run at the same corner by `model/bench.py`.
 
-The blocks are placed as the top level will be, and `ip/core.spice` loads every net between them with the capacitance of its route (0.1 fF/um of Metal3, 10 fF to 20 fF a net). The floorplan and the route lengths are given in section 9 of the datasheet.
+The blocks are placed as the top level will be, and `ip/core.spice` loads every net between them with the capacitance of its route (0.1 fF/um of Metal3, 10 fF to 20 fF a net). The floorplan and the route lengths are given in section 10 of the datasheet.
 
 The main figures of the OTA at typical are given in the following table (operating point at tt on the schematic for gm1 and gm6, bias_block of `signoff/bias.toml` for the DAC branch, and trim_step in the model bench's block run of the sign-off run, every block extracted).
 
@@ -76,7 +78,7 @@ The following table gives the figures of the last `make signoff`, the run that C
 | SAR logic bench, failures | 0 | 0 | | RTL, Verilator | met |
 | SAR outputs unknown after reset | 0 | 0 | | RTL, Icarus | met |
 | SAR routing and antenna violations | 0 | 0 | | OpenROAD flow | met |
-| SAR setup and hold slack, slow and fast, 5 % derate | >= 0 ns | 9.64 ns and 0.131 ns | | OpenROAD flow | met |
+| SAR setup and hold slack, slow and fast, 5 % derate | >= 0 ns | 8.92 ns and 0.120 ns | | OpenROAD flow | met |
 
 The datasheet (Datasheet, in `doc/`) gives the figures with their runs, the calibration timing, the model's yield and drift at each corner and the layouts, with plots made from the same run by `make plots`. The DC gain at a 1.08 V supply with vin 0.9 V is out of reach with this topology, because M6 and the input pair then have less than 0.2 V across them. The analysis and the recorded attempts are in section 4 of the design review. Every drawn block is signed off on its own, as given in the following table (`signoff run signoff/NAME.toml` for ota, trimdac, latch, tgate and bias, extracted, every check passed, in the CI run).
 
