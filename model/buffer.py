@@ -144,17 +144,27 @@ def raw_sweep(blocks, reach_steps=4.0, increment_steps=0.02):
 
 # ---- drift after a trim at 27 C -------------------------------------------------
 
-def drift_mv(cold, hot, count, rng):
-    """Change of the residual when a part trimmed at 27 C (blocks cold) is
-    heated to 125 C (blocks hot). The VT mismatch is taken as constant, while
-    every step follows 1/gm1 with the corner's nominal ratio."""
-    parts = draw(cold, count, rng)
-    code = search(parts, cold)
-    heated = Parts(
+def heat(parts, cold, hot):
+    """The given parts at the temperature of blocks hot. The VT mismatch is
+    taken as constant, while every step follows 1/gm1 with the corner's
+    nominal ratio."""
+    return Parts(
         zero_mv=parts.zero_mv + hot.zero_mv - cold.zero_mv,
         steps_mv=parts.steps_mv * hot.steps_mv / cold.steps_mv,
         half_mv=parts.half_mv * hot.half_mv / cold.half_mv,
         trip_mv=parts.trip_mv,
         noise_mv=parts.noise_mv,
     )
-    return residual_mv(heated, hot, code) - residual_mv(parts, cold, code)
+
+
+def part_drift_mv(parts, cold, hot, code):
+    """Change of the residual of the given parts, trimmed to code at 27 C
+    (blocks cold), at the temperature of blocks hot."""
+    return residual_mv(heat(parts, cold, hot), hot, code) - residual_mv(parts, cold, code)
+
+
+def drift_mv(cold, hot, count, rng):
+    """Change of the residual when a part trimmed at 27 C (blocks cold) is
+    heated to 125 C (blocks hot)."""
+    parts = draw(cold, count, rng)
+    return part_drift_mv(parts, cold, hot, search(parts, cold))

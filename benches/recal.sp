@@ -1,0 +1,82 @@
+mostly-null recal: code loaded at release, offset at temperature, re-calibration
+
+* ==============================================================================
+* recal.sp   Whole buffer with a loaded code, then a cal request
+* ==============================================================================
+
+.param t_release  = 6u
+.param t_cal      = {t_release + 2.6u}
+.param t_stop     = {t_release + 12.4u}
+.param period     = 500n
+
+* ---- requests: load at release, then one cal edge ------------------------------------
+* The calibration run at 27 C sets both levels to 0 and stops after its first done.
+.param load_level = 1
+.param cal_level  = 1
+.param code_in5   = 0
+.param code_in4   = 0
+.param code_in3   = 0
+.param code_in2   = 0
+.param code_in1   = 0
+.param code_in0   = 0
+
+* ---- supply and reference ramp ------------------------------------------------
+vsupply   vdd      0   pwl(0 0 1u {vdd})
+iref_src  vdd      iref pwl(0 0 1u 10u)
+
+* ---- inputs through 1 kOhm, vin held at the common mode ----------------------------
+vvin      vin_src  0   pwl(0 0 1u 0.8)
+rvin      vin_src  vin 1k
+vvcm      vcm_src  0   pwl(0 0 1u 0.8)
+rvcm      vcm_src  vcm 1k
+
+* ---- clock and reset, 1 ns edges ------------------------------------------------
+vclk      clk      0   pulse(0 {vdd} {period / 2} 1n 1n {period / 2 - 1n} {period})
+vrst      rst_n    0   pwl(0 0 {t_release} 0 {t_release + 1n} {vdd})
+
+* ---- controller levels, ramped with the supply ----------------------------------------
+vload     load     0   pwl(0 0 1u {load_level * vdd})
+vcal      cal      0   pwl(0 0 {t_cal} 0 {t_cal + 1n} {cal_level * vdd})
+vci5      ci5      0   pwl(0 0 1u {code_in5 * vdd})
+vci4      ci4      0   pwl(0 0 1u {code_in4 * vdd})
+vci3      ci3      0   pwl(0 0 1u {code_in3 * vdd})
+vci2      ci2      0   pwl(0 0 1u {code_in2 * vdd})
+vci1      ci1      0   pwl(0 0 1u {code_in1 * vdd})
+vci0      ci0      0   pwl(0 0 1u {code_in0 * vdd})
+
+* ---- buffer -------------------------------------------------------------------
+.include ip/core.spice
+xcore     vdd 0 iref vin vcm out out
++         t0 t1 t2 t3 t4 t5 done sel_in sel_cm close_fb open_fb fire comp  core
+cload     out  0  2p
+ccomp     comp 0  5f
+
+* ---- SAR through d_cosim ------------------------------------------------------
+abits_in  [clk rst_n comp cal load ci5 ci4 ci3 ci2 ci1 ci0]
++         [dclk drst_n dcomp dcal dload dci5 dci4 dci3 dci2 dci1 dci0]  to_logic
+adut      [dclk drst_n dcomp dcal dload dci5 dci4 dci3 dci2 dci1 dci0]
++         [dt5 dt4 dt3 dt2 dt1 dt0 dsel_in dsel_cm dclose_fb dopen_fb dfire ddone
++          dc5 dc4 dc3 dc2 dc1 dc0 drange]  sar
+abits_out [dt5 dt4 dt3 dt2 dt1 dt0 dsel_in dsel_cm dclose_fb dopen_fb dfire ddone
++          dc5 dc4 dc3 dc2 dc1 dc0 drange]
++         [t5 t4 t3 t2 t1 t0 sel_in sel_cm close_fb open_fb fire done
++          c5 c4 c3 c2 c1 c0 range]  to_analog
+
+.model sar       d_cosim    simulation = "$ROOT/build/sar/sar_cosim.so"
+.model to_logic  adc_bridge in_low = {vdd / 2} in_high = {vdd / 2}
++                           rise_delay = 100p fall_delay = 100p
+.model to_analog dac_bridge out_low = 0 out_high = {vdd} out_undef = {vdd / 2}
++                           t_rise = 1n t_fall = 1n
+
+.options method = gear reltol = 1e-4
+.tran 1n {t_stop}
+.save v(vdd) v(out) v(vin) v(vcm) v(rst_n) v(done) v(cal) v(range)
++     v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
+
+.control
+set filetype = binary
+run
+write recal.raw
+.endc
+
+.end
