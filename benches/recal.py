@@ -35,8 +35,16 @@ def code_params(code):
 
 
 def same_lines(first, second):
+    """Header lines equal but for case, spacing and the writing of numbers
+    (.temp 125.0 against .temp 125)."""
+    def word(text):
+        try:
+            return f"{float(text):g}"
+        except ValueError:
+            return text
+
     def normal(lines):
-        return [" ".join(line.lower().split()) for line in lines if line.strip()]
+        return [[word(text) for text in line.lower().split()] for line in lines if line.strip()]
     return normal(first) == normal(second)
 
 
