@@ -15,6 +15,9 @@ from model.blocks import BlockError, Corner, need, run_deck
 
 TRIM_TEMP = 27
 RUN_MINUTES = 12
+
+# Another draw moves the offset before trim by about 1 mV, the same draw by a
+# few uV between an operating point and the transient.
 DRAW_TOLERANCE_MV = 0.05
 
 # The run at 27 C stops 1.4 us after its done, which falls near 13 us.
