@@ -11,6 +11,7 @@ from measure.post import run, run_folder
 
 PERIOD = 500e-9
 NORMAL_WINDOW = 0.4e-6
+STEP_GUARD = 20e-9
 
 
 def code_at(plot, when, half):
@@ -29,15 +30,18 @@ def main():
     done = first_crossing(time, plot["v(done)"], half, after=released)
     vin = plot["v(vin)"]
     stepped = first_crossing(time, -np.abs(vin - 0.8), -0.05, after=done, rising=False)
-    if stepped - done < NORMAL_WINDOW + 0.1e-6:
+    if stepped - done < NORMAL_WINDOW + STEP_GUARD + 0.1e-6:
         raise RawError("normal mode starts too late for the residual window")
 
     # offset before trim, read over the last 200 ns of reset
     before = window_mean(time, out - plot["v(vcm)"], released - 200e-9, released)
 
     # residual with vin held at 0.8 V after done
-    residual = window_mean(time, out - vin, stepped - NORMAL_WINDOW, stepped)
-    supply_current = -window_mean(time, plot["i(vsupply)"], stepped - NORMAL_WINDOW, stepped)
+    # The window closes before the vin step, whose first nanosecond would
+    # otherwise add tens of uV to the mean.
+    closed = stepped - STEP_GUARD
+    residual = window_mean(time, out - vin, closed - NORMAL_WINDOW, closed)
+    supply_current = -window_mean(time, plot["i(vsupply)"], closed - NORMAL_WINDOW, closed)
 
     # output follows 0.7 V and 0.9 V without a change of code
     follow = max(abs(value_at(time, out - vin, stepped + 0.45e-6)),
