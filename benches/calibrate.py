@@ -5,6 +5,7 @@
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -49,18 +50,24 @@ def integration_gain(figures, steps):
     return (second - first) * 1e6 * PERIOD_S / (offset_change_mv * 1e-3)
 
 
-def model_code(corner, figures):
-    """The model's final code for this draw. The draw's own DAC steps come from
-    trim_step on the same netlist and seed, which gives the same mismatch, and
-    its raw offset from the offset before trim that the transient recorded."""
+def draw_runs(corner):
+    """trim_step and latch_offset on the same netlist and seed as the
+    transient, which gives the same mismatch."""
     draw = run_deck("benches/trim_step.sp", os.path.join(corner.folder, "trim_step"),
                     corner.header_as_run(), corner.netlist)
-    steps, _, half, loop_gain = trim_figures(draw)
-    reset = need(draw, ["reset_mv"], "trim_step")[0]
     # seven bisection steps put the trip point within 1 mV, about 0.02 steps
     # once divided by the integration gain
     latch = run_deck("benches/latch_offset.sp", os.path.join(corner.folder, "latch_offset"),
                      corner.header_for() + [".param search_steps = 7"], corner.netlist)
+    return draw, latch
+
+
+def model_code(draw, latch, figures):
+    """The model's final code for this draw. The draw's own DAC steps come from
+    trim_step, and its raw offset from the offset before trim that the
+    transient recorded."""
+    steps, _, half, loop_gain = trim_figures(draw)
+    reset = need(draw, ["reset_mv"], "trim_step")[0]
     trip, kickback = need(latch, ["offset_mv", "kick_out_mv"], "latch_offset")
     before = need(figures, ["offset_before_mv"], "calibrate_post")[0]
     gain = integration_gain(figures, steps)
@@ -82,9 +89,14 @@ def model_code(corner, figures):
 
 def main():
     corner = Corner()
-    figures = transient(corner)
+
+    # the model's decks need nothing from the transient, so they run beside it
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        runs = pool.submit(draw_runs, corner)
+        figures = transient(corner)
+        draw, latch = runs.result()
     final_code = int(need(figures, ["final_code"], "calibrate_post")[0])
-    code, draw_check, parts, blocks = model_code(corner, figures)
+    code, draw_check, parts, blocks = model_code(draw, latch, figures)
 
     # how far below its upper code boundary the transistors' code left the
     # search offset, in steps (0 to 1 where the search ended right)

@@ -86,7 +86,7 @@ abits_out [dt5 dt4 dt3 dt2 dt1 dt0 dsel_in dsel_cm dclose_fb dopen_fb dfire ddon
 +                           t_rise = 1n t_fall = 1n
 
 .options method = gear reltol = 1e-4
-.tran 1n {t_stop}
+.tran 10n {t_stop}
 .save v(vdd) v(out) v(vin) v(vcm) v(rst_n) v(done) v(range)
 +     v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
 

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import os
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -15,6 +16,10 @@ from model.blocks import BlockError, Corner, need, run_deck
 
 TRIM_TEMP = 27
 RUN_MINUTES = 12
+
+# One draw a corner, the one that signoff gives its first mismatch sample, so
+# the bench runs once a corner and its draw is calibrate's sample 1.
+DRAW_SEED = 1
 
 # Another draw moves the offset before trim by about 1 mV, the same draw by a
 # few uV between an operating point and the transient.
@@ -61,22 +66,31 @@ def trim_blocks(figures):
     )
 
 
-def model_drift(corner, code):
-    """The model's drift for this draw trimmed to code at 27 C. The draw's own
-    steps and zero come from trim_step on the same seed at 27 C, and the ratio
-    between temperatures from the nominal trim_step at both."""
+def trim_runs(corner, seed):
+    """trim_step on this draw at 27 C, and on nominal devices at 27 C and at
+    the run's temperature, for the model's drift of this draw."""
     def trim_step(name, header):
         return run_deck("benches/trim_step.sp", os.path.join(corner.folder, name), header,
                         corner.netlist)
 
-    draw = trim_step("trim_step_27c", corner.header_for(temp=TRIM_TEMP, seed=corner.seed))
-    cold_figures = trim_step("trim_step_27c_nominal", corner.header_for(temp=TRIM_TEMP))
+    runs = {
+        "draw": trim_step("trim_step_27c", corner.header_for(temp=TRIM_TEMP, seed=seed)),
+        "cold": trim_step("trim_step_27c_nominal", corner.header_for(temp=TRIM_TEMP)),
+    }
     if corner.temp == TRIM_TEMP:
-        hot_figures = cold_figures
+        runs["hot"] = runs["cold"]
     else:
-        hot_figures = trim_step("trim_step_nominal", corner.header_for())
-    cold, hot, own = trim_blocks(cold_figures), trim_blocks(hot_figures), trim_blocks(draw)
+        runs["hot"] = trim_step("trim_step_nominal", corner.header_for())
+    runs["reset"] = run_deck("benches/offset_reset.sp", os.path.join(corner.folder, "offset_reset"),
+                             corner.header_for(seed=seed), corner.netlist)
+    return runs
 
+
+def model_drift(runs, code):
+    """The model's drift for this draw trimmed to code at 27 C. The draw's own
+    steps and zero come from trim_step on the same seed at 27 C, and the ratio
+    between temperatures from the nominal trim_step at both."""
+    cold, hot, own = trim_blocks(runs["cold"]), trim_blocks(runs["hot"]), trim_blocks(runs["draw"])
     part = buffer.Parts(
         zero_mv=np.array([own.zero_mv]), steps_mv=own.steps_mv[None, :],
         half_mv=np.array([own.half_mv]), trip_mv=np.zeros(1), noise_mv=np.zeros((1, buffer.BITS)),
@@ -86,7 +100,7 @@ def model_drift(corner, code):
     return {
         "drift":        buffer.part_drift_mv(part, cold, hot, codes)[0],
         "residual":     buffer.residual_mv(part, cold, codes)[0],
-        "reset":        need(draw, ["reset_mv"], "trim_step")[0],
+        "reset":        need(runs["draw"], ["reset_mv"], "trim_step")[0],
         "reset_shift":  (buffer.search_offset(buffer.heat(part, cold, hot), reset_code)
                         - buffer.search_offset(part, reset_code))[0],
     }
@@ -94,33 +108,37 @@ def model_drift(corner, code):
 
 def main():
     corner = Corner()
+    seed = corner.seed or DRAW_SEED
 
-    # The header at 27 C is built as the run's own, with only .temp changed,
-    # so the draw must come out the same at the run's temperature.
+    # The headers are rebuilt with the draw's seed, so rebuilding the run's own
+    # must give it back unchanged.
     if not same_lines(corner.header_for(temp=corner.temp, seed=corner.seed),
                       corner.header_as_run()):
         raise BlockError("the header rebuilt for another temperature differs from the run's")
 
-    # ---- calibration at 27 C ------------------------------------------------------
-    header = corner.header_for(temp=TRIM_TEMP, seed=corner.seed) + CALIBRATION
-    trimmed = recal_post.calibration(transient(corner, os.path.join(corner.folder, "cal_27c"),
-                                               header))
-    code = int(trimmed["code"])
-    if trimmed["final_code"] != code:
-        raise BlockError(f"the code at 27 C moved from {code} to {trimmed['final_code']} "
-                         "in normal mode")
+    # The operating-point decks need no code, so they run beside the transients.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        dc_runs = pool.submit(trim_runs, corner, seed)
 
-    # ---- code loaded at the run's temperature, then cal ---------------------------------
-    figures = recal_post.recalibration(
-        transient(corner, corner.folder, corner.header_as_run() + code_params(code)))
-    if figures["code_loaded"] != code:
-        raise BlockError(f"code_in {code} was loaded as {figures['code_loaded']}")
+        # ---- calibration at 27 C --------------------------------------------------
+        header = corner.header_for(temp=TRIM_TEMP, seed=seed) + CALIBRATION
+        trimmed = recal_post.calibration(
+            transient(corner, os.path.join(corner.folder, "cal_27c"), header))
+        code = int(trimmed["code"])
+        if trimmed["final_code"] != code:
+            raise BlockError(f"the code at 27 C moved from {code} to {trimmed['final_code']} "
+                             "in normal mode")
+
+        # ---- code loaded at the run's temperature, then cal -----------------------------
+        figures = recal_post.recalibration(
+            transient(corner, corner.folder, corner.header_for(seed=seed) + code_params(code)))
+        if figures["code_loaded"] != code:
+            raise BlockError(f"code_in {code} was loaded as {figures['code_loaded']}")
+        runs = dc_runs.result()
 
     # ---- same draw at both temperatures ---------------------------------------------
-    reset = run_deck("benches/offset_reset.sp", os.path.join(corner.folder, "offset_reset"),
-                     corner.header_for(temp=corner.temp, seed=corner.seed), corner.netlist)
-    draw_check = need(reset, ["reset_mv"], "offset_reset")[0] - figures["offset_before_mv"]
-    model = model_drift(corner, code)
+    draw_check = need(runs["reset"], ["reset_mv"], "offset_reset")[0] - figures["offset_before_mv"]
+    model = model_drift(runs, code)
     draw_check_27c = model["reset"] - trimmed["offset_before_mv"]
     if max(abs(draw_check), abs(draw_check_27c)) > DRAW_TOLERANCE_MV:
         raise BlockError(f"offset before trim differs from its operating point by "
@@ -155,6 +173,7 @@ def main():
         "reset_shift_error_mv":     model["reset_shift"] - reset_shift,
         "draw_check_27c_mv":        draw_check_27c,
         "draw_check_mv":            draw_check,
+        "draw_seed":                seed,
     }
     for name, value in printed.items():
         print(f"{name} = {value:.6g}")

@@ -360,6 +360,39 @@ corner, and the crossing corners are those of review/review.toml.
    with the offset change taken from the draw's own bit steps (trim_step on
    the same seed).
 
+6.7 Residual window into the vin step
+   calibrate's residual window closed at the point where vin had moved
+   50 mV, 0.7 ns into the step, so the last nanosecond of out - vin added
+   about 37 uV to a 400 ns mean. recal's own 27 C run of a tt draw read
+   -0.168 mV against calibrate's -0.131 mV for the same draw. The window
+   now closes 20 ns before the step.
+
+6.8 Temperature written as 125.0
+   recal rebuilds the corner's header at 27 C and checks it against
+   signoff's at the run's temperature, so the draw is the same. Under
+   ``--at temp=125`` signoff writes ``.temp 125.0``, and the text compare
+   failed. Header lines are now compared with their numbers read as
+   numbers.
+
+6.9 Sign-off past its time
+   With recal at two draws a corner (a row with samples needs two or more)
+   the buffer's sign-off took 33.7 minutes on 8 cores, so CI would have
+   passed its 30 minutes. Three causes were found. The transient decks set
+   a 1 ns print step, which ngspice also takes as the largest time step, so
+   every quiet microsecond cost a thousand points. recal's ten runs came
+   last in the row order and formed the tail. The model's decks and the
+   operating-point decks of calibrate and recal waited for the transients
+   to finish. The decks now print at 10 ns, which gave a quarter of the
+   points and the same residuals, codes and drifts to six digits (recal at
+   slow and at ss, 1.08 V, 125 C, calibrate at tt), recal draws one part a
+   corner itself with the seed of signoff's first sample, the decks that
+   need no code run beside the transients, and the model bench runs on
+   eight workers. A recal run starting from the operating point with reset
+   low was tried first and dropped: the SAR's outputs are low at the
+   operating point, so every switch is open and out sits at 0 V, and the
+   follower's first settle moves vbdac by 40 mV, which takes the gate
+   line's 5 us to recover.
+
 7. Device charts
 ----------------
 
