@@ -157,12 +157,12 @@ slow_cold_bcs_high (ss, 1.32 V, -40 C, bcs passives) and fast_hot_wcs (ff,
      - Run, netlist
    * - Residual offset, 8 draws at tt, slow and fast
      - <= 1.0 mV
-     - 0.315 mV
+     - 0.278 mV
      - fast, draw 1
      - calibrate, extracted
    * - Residual offset, nominal devices
      - <= 1.0 mV
-     - 0.217 mV
+     - 0.180 mV
      - slow
      - calibrate, extracted
    * - Done after reset release
@@ -220,6 +220,16 @@ slow_cold_bcs_high (ss, 1.32 V, -40 C, bcs passives) and fast_hot_wcs (ff,
      - 1.79 mV
      - tt, 99.9 % point
      - model
+   * - Residual after re-calibration, one draw trimmed at 27 C
+     - <= 1.0 mV
+     - 0.278 mV
+     - fast
+     - recal, extracted
+   * - Residual after re-calibration at 1.08 V, 125 C
+     - <= 1.0 mV
+     - 0.217 mV
+     - ff
+     - recal, extracted
 
 The plots of this datasheet are drawn from the same run by doc/plots.py
 (``make plots``), and the layout pictures by the layout scripts and
@@ -229,7 +239,7 @@ The DC gain misses its limit with vin at 0.9 V, where M6 and the input pair
 have less than 0.2 V across them at a 1.08 V supply. It reads 58.6 dB at tt
 and 60.1 dB at fast, and 48.7 dB at ss, 1.08 V, 125 C. The input noise is a
 stretch figure and misses its limit, and so does the drift, at 1.79 mV
-against 1.5 mV. Section 11 lists these items.
+against 1.5 mV. Section 12 lists these items.
 
 The loop gain of the follower at vin 0.8 V is shown in the following figure
 (loopgain, Tian's method, extracted).
@@ -456,6 +466,90 @@ Load at release gives done 2.50 to 3.50 periods after release, and a
 re-calibration gives done exactly 14.5 periods after done falls. Of the cal
 edges raised during a search, 88 were ignored and 16, raised in its last
 periods, started a new search after done.
+
+A part trimmed at 27 C and re-calibrated where it runs is shown on the
+transistors by the recal bench of the sign-off run. It takes one mismatch
+draw a corner (seed 1, the draw of the calibrate bench's first sample),
+calibrates it at 27 C, loads that code at release at the corner's own
+temperature and supply, reads the offset in normal mode, raises cal and reads
+the residual after the new search (vin and vcm at 0.8 V, every block
+extracted). The drift is the offset with the loaded code less the residual
+at 27 C. The model's drift applies the model's equation to the same draw
+(its own trim steps at 27 C from trim_step, scaled by the nominal step
+ratio between the two temperatures) with the transistors' code. The results
+are given in the following table, in mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 16 12 10 12 12
+
+   * - Corner
+     - Code at 27 C
+     - Offset with it, drift
+     - Code after cal
+     - Residual
+     - Model's drift
+     - Residual at 27 C
+   * - tt
+     - 30
+     - -0.168, 0.000
+     - 30
+     - 0.168
+     - 0.000
+     - -0.168
+   * - slow
+     - 31
+     - -0.075, -0.249
+     - 31
+     - 0.075
+     - -0.164
+     - 0.174
+   * - fast
+     - 30
+     - 0.279, 0.335
+     - 30
+     - 0.278
+     - 0.209
+     - -0.056
+   * - ss, 1.08 V, 125 C
+     - 31
+     - 0.580, 0.406
+     - 30
+     - 0.056
+     - 0.285
+     - 0.174
+   * - ff, 1.08 V, 125 C
+     - 30
+     - 0.217, 0.374
+     - 30
+     - 0.217
+     - 0.248
+     - -0.157
+
+Every re-calibration ends within the 1.0 mV limit, with done 14.5 periods
+after it fell and range low. Where the new search keeps the code (tt, slow,
+fast, ff at 1.08 V), the residual is the offset with the loaded code, as it
+should be. At ss, 1.08 V, 125 C the search moves to code 30 and takes the
+offset from 0.580 mV to 0.056 mV. For this draw the model's drift is 0.09 mV
+to 0.13 mV smaller than the transistors' at every corner away from 27 C, and
+the model's change of the offset at the reset code differs from the
+transistors' by about the same amount (0.08 mV to 0.12 mV). The model holds
+the VT mismatch constant, while on the transistors the draw's offset at the
+reset code moves with temperature too. A draw is not a distribution, so the
+model's 1.79 mV drift figure of section 8 stands as the model gives it.
+
+The re-calibration at ss, 1.08 V, 125 C is shown in the following figure
+(recal, seed 1, every block extracted). out - vin is clipped to 1.5 mV
+during the search, where the integrations drive out far from vin.
+
+.. image:: recalibration.png
+
+range is shown on the transistors by the range bench of the sign-off run,
+which copies the top-level wiring into the deck and puts a 40 mV source in
+series with the pair's non-inverting input (tt, nominal devices, every block
+extracted). With -40 mV the search ends at code 63 and with +40 mV at code 0,
+and range is high in both. On the eight draws at tt of the calibrate bench
+range is low.
 
 7. Trim step and span
 ---------------------

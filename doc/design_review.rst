@@ -38,7 +38,7 @@ review/.
        of 0.640 mV, where the bits' own steps are not exactly binary.
        Transistors (sign-off run, fast): draw 1 lies 0.017 steps from a code
        boundary, where the transistors took code 30 and the model 29, and
-       ends at 0.315 mV, the worst of the 24 draws. The logic bench checks
+       ends at 0.278 mV, the worst of the 24 draws. The logic bench checks
        that th follows done in every case (logic.failures = 0).
    * - 2
      - Phase margin near 53 deg once C1, the mirror doublet and the S_fb pole
@@ -973,3 +973,83 @@ says schematic.
        tail 83.8 mV, M1 33.9 mV and M6 17.2 mV. No OTA device leaves
        saturation in a draw. The follower's error is in section 4 of the
        datasheet.
+
+8. Cases of the modes
+---------------------
+
+The modes of section 6 of the datasheet add requests that arrive at any time
+from a controller, so their cases were worked through the SAR's logic and
+run on the transistors where the analog side bears on them. They are given
+in the following table with the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - 31
+     - A cal edge accepted during a search starts it again from 100000, so
+       a controller that raises cal on a timer could keep a part from ever
+       reaching done.
+     - high
+     - An edge restarts the search only while done is high. The planted
+       fault sar_cal_in_search leaves the done term out.
+     - Logic bench: 104 cal edges at edges 1 to 13 of a search, 88 ignored
+       and 16, raised in the last 2.5 periods, taken once done was high.
+       The planted fault gives 15,028 failures (done up to 17.5 periods).
+   * - 32
+     - A controller may leave load high after a load at release. A cal
+       restart clears the reset synchroniser, so the phase register would
+       see load at its release and take code_in again instead of searching.
+     - high
+     - A flag set by the restart and cleared only by rst_n keeps load's
+       level out of a search started by cal.
+     - Logic bench: 28 cases of cal with load held high, each a full
+       search with the model's decisions.
+   * - 33
+     - cal held high through reset shows the synchroniser a rising edge
+       after release, which would start a second search.
+     - medium
+     - The edge arrives while done is low and is ignored, as every request
+       during a search.
+     - Logic bench: 28 cases, one search each.
+   * - 34
+     - After a cal restart the follower closes on vcm about 2.5 periods
+       before the first integration, where a reset holds it there for 6 us
+       or more, and the output has just been following vin.
+     - medium
+     - None needed: the follower settles in 33 ns and the bias is already
+       up, so the restart waits only for the synchroniser, as after reset.
+     - recal (one draw, seed 1, every block extracted) at tt, slow, fast
+       and at ss and ff with 1.08 V and 125 C: residual after
+       re-calibration 0.056 mV to 0.278 mV, done 14.5 periods after it
+       falls, the same code as a search after reset of the same draw at
+       fast (30, 0.278 mV in both).
+   * - 35
+     - code_in is not synchronised, so a code that changes while it is
+       taken can load a mix of two codes.
+     - medium
+     - code_in must be steady from before load rises until the code is
+       taken (datasheet, section 6), and its wire is bounded to 10 ns in
+       the flow's constraints.
+     - Flow: every path from code_in timed (setup slack 8.92 ns at slow).
+   * - 36
+     - A part whose raw offset lies beyond the span ends at 000000 or
+       111111 with a large residual, and nothing tells the controller.
+     - medium
+     - range, registered with done from the final code.
+     - range at tt with 40 mV in series with the pair's input either way:
+       codes 63 and 0, range high. range stays low on the eight draws at
+       tt of the calibrate bench.
+   * - 37
+     - The calibrate bench's residual window closed 0.7 ns into the vin
+       step, which added about 37 uV to the residual of every run. It was
+       seen when recal's own 27 C run of a draw gave -0.168 mV against
+       calibrate's -0.131 mV for the same draw at tt.
+     - low
+     - The window closes 20 ns before the step.
+     - calibrate, every run of the sign-off.

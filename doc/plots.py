@@ -330,11 +330,66 @@ def model_residual(spec):
     return fig
 
 
+RECAL_RUN = "slow_temp_125_vdd_1.08"
+RECAL_SPAN_MV = 1.5
+
+
+def recalibration(spec):
+    folder = require(spec / "recal" / RECAL_RUN)
+    figures = read_figures(folder / "command.log")
+    residual_27c = figure(figures, "residual_27c_mv", folder / "command.log")
+    code_27c = int(figure(figures, "code_27c", folder / "command.log"))
+    plot = load_plot(folder / "recal.raw")
+    time = plot.scale
+    half = value_at(time, plot["v(vdd)"], time[-1]) / 2
+    released = first_crossing(time, plot["v(rst_n)"], half)
+    loaded = first_crossing(time, plot["v(done)"], half, after=released)
+    cal = first_crossing(time, plot["v(cal)"], half, after=loaded)
+    searching = first_crossing(time, plot["v(done)"], half, after=cal, rising=False)
+    done = first_crossing(time, plot["v(done)"], half, after=searching)
+    code = trim_code([plot[f"v(t{k})"] for k in range(6)], half)
+    offset_mv = np.clip((plot["v(out)"] - plot["v(vin)"]) * 1e3, -RECAL_SPAN_MV, RECAL_SPAN_MV)
+
+    shown_from = released - 1e-6
+    keep = time >= shown_from
+    microseconds = time[keep] * 1e6
+    fig, axes = new_figure(2, [3, 2])
+    out_axis, code_axis = axes[:, 0]
+    out_axis.plot(microseconds, offset_mv[keep], color="tab:blue", linewidth=0.8,
+                  label="out - vin, clipped during the search")
+    out_axis.axhline(residual_27c, color="0.4", linestyle=":", linewidth=0.9,
+                     label=f"residual at 27 C, code {code_27c}")
+    code_axis.step(microseconds, code[keep], where="post", color="tab:purple", label="trim code")
+    marks = [(released, "0.2", "reset release, load high"), (cal, "tab:orange", "cal"),
+             (done, "tab:red", "done after the new search")]
+    for axis in (out_axis, code_axis):
+        for when, colour, label in marks:
+            axis.axvline(when * 1e6, color=colour, linestyle="--", linewidth=0.8,
+                         label=label if axis is out_axis else None)
+
+    final = int(code[-1])
+    code_axis.annotate(f"{final} ({final:06b})", (microseconds[-1], final),
+                       xytext=(-4, 6), textcoords="offset points", ha="right", fontsize=7)
+    out_axis.set_ylim(-RECAL_SPAN_MV * 1.05, RECAL_SPAN_MV * 1.8)
+    out_axis.set_ylabel("out - vin (mV)")
+    code_axis.set_ylabel("trim code")
+    code_axis.set_xlabel("time (us)")
+    code_axis.set_ylim(-4, 67)
+    code_axis.set_yticks([0, 16, 32, 48, 63])
+    code_axis.set_xlim(microseconds[0], microseconds[-1])
+    out_axis.legend(loc="upper left", ncol=3)
+    footnote(fig, f"recal at {corner_conditions(folder)}, seed 1 trimmed at 27 C, "
+                  f"{netlist_state(folder)}")
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    return fig
+
+
 PLOTS = [
     ("loop_gain.png",      loop_gain),
     ("calibration.png",    calibration),
     ("offset_trim.png",    offset_trim),
     ("model_residual.png", model_residual),
+    ("recalibration.png",  recalibration),
 ]
 
 

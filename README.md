@@ -60,9 +60,9 @@ The following table gives the figures of the last `make signoff`, the run that C
 
 | Row | Limit | Result | Corner | Netlist | State |
 |---|---|---|---|---|---|
-| Residual offset, 4 draws at tt | <= 1.0 mV | 0.236 mV | tt | extracted | met |
-| Residual offset, nominal devices | <= 1.0 mV | 0.217 mV | slow | extracted | met |
-| Residual offset, 8 draws at tt, slow, fast | <= 1.0 mV | 0.315 mV | fast | extracted | met |
+| Residual offset, 4 draws at tt | <= 1.0 mV | 0.254 mV | tt | extracted | met |
+| Residual offset, nominal devices | <= 1.0 mV | 0.180 mV | slow | extracted | met |
+| Residual offset, 8 draws at tt, slow, fast | <= 1.0 mV | 0.278 mV | fast | extracted | met |
 | Done after reset release | <= 16 cycles | 14.0 cycles | all | extracted | met |
 | Follower phase margin, Tian, 2 pF, vin 0.7 V to 0.9 V | >= 55 deg | 63.9 deg (66.0 at the locked corners, fast) | slow_cold_bcs_high | extracted | met |
 | Open-loop DC gain, vin 0.7 V to 0.9 V | >= 60 dB | 53.2 dB | slow, vin 0.9 V | extracted | missed, out of reach |
@@ -75,6 +75,11 @@ The following table gives the figures of the last `make signoff`, the run that C
 | Calibration yield, 10,000 parts | >= 99.9 % | 100 % | slow | model, block runs extracted | met |
 | Model against transistors, final code, 8 draws | <= 1 LSB | 1 LSB at fast (28 of 29 runs equal) | tt, slow, fast | model and extracted | met |
 | Offset drift, 27 C to 125 C after a trim at 27 C (stretch) | <= 1.5 mV | 1.79 mV (99.9 % point of 10,000 parts) | tt | model, block runs extracted | missed |
+| Residual after re-calibration, one draw trimmed at 27 C | <= 1.0 mV | 0.278 mV | fast | extracted | met |
+| Residual after re-calibration at 1.08 V, 125 C | <= 1.0 mV | 0.217 mV | ff | extracted | met |
+| Drift from 27 C with the code of 27 C loaded, same draws (stretch) | <= 1.5 mV | 0.406 mV | ss, 1.08 V, 125 C | extracted | met |
+| range with 40 mV of input offset either way | high | high, codes 63 and 0 | tt | extracted | met |
+| range after calibration within the span, 8 draws | low | low | tt | extracted | met |
 | SAR logic bench, failures | 0 | 0 | | RTL, Verilator | met |
 | SAR outputs unknown after reset | 0 | 0 | | RTL, Icarus | met |
 | SAR routing and antenna violations | 0 | 0 | | OpenROAD flow | met |
