@@ -4,7 +4,8 @@
 
 import os
 
-from benches.recal_post import PERIOD, code_at, half_supply, offset_before
+from benches.calibrate_post import code_at
+from benches.recal_post import PERIOD, half_supply, offset_before
 from measure import first_crossing, read_raw, value_at
 from measure.post import run, run_folder
 

@@ -4,17 +4,13 @@
 
 import os
 
+from benches.calibrate_post import code_at
 from measure import RawError, first_crossing, read_raw, value_at, window_mean
 from measure.post import run, run_folder
 
 PERIOD = 500e-9
 SETTLE = 0.6e-6
 WINDOW = 0.4e-6
-
-
-def code_at(plot, when, half):
-    bits = [value_at(plot.scale, plot[f"v(t{k})"], when) > half for k in range(6)]
-    return sum(1 << k for k, bit in enumerate(bits) if bit)
 
 
 def half_supply(plot):

@@ -224,6 +224,18 @@ def loop_gain(spec):
     return fig
 
 
+def code_scale(axis, microseconds, code):
+    """The trim code's axis over the whole run, with the final code named."""
+    final = int(code[-1])
+    axis.annotate(f"{final} ({final:06b})", (microseconds[-1], final),
+                  xytext=(-4, 6), textcoords="offset points", ha="right", fontsize=7)
+    axis.set_ylabel("trim code")
+    axis.set_xlabel("time (us)")
+    axis.set_ylim(-4, 67)
+    axis.set_yticks([0, 16, 32, 48, 63])
+    axis.set_xlim(microseconds[0], microseconds[-1])
+
+
 def calibration(spec):
     folder = require(spec / "calibrate" / "tt")
     plot = load_plot(folder / "calibrate.raw")
@@ -245,15 +257,8 @@ def calibration(spec):
         axis.axvline(done * 1e6, color="tab:red", linestyle="--", linewidth=0.8,
                      label="done" if axis is out_axis else None)
 
-    final = int(code[-1])
-    code_axis.annotate(f"{final} ({final:06b})", (microseconds[-1], final),
-                       xytext=(-4, 6), textcoords="offset points", ha="right", fontsize=7)
+    code_scale(code_axis, microseconds, code)
     out_axis.set_ylabel("out - vcm (mV)")
-    code_axis.set_ylabel("trim code")
-    code_axis.set_xlabel("time (us)")
-    code_axis.set_ylim(-4, 67)
-    code_axis.set_yticks([0, 16, 32, 48, 63])
-    code_axis.set_xlim(microseconds[0], microseconds[-1])
     out_axis.legend(loc="lower left")
     footnote(fig, f"calibrate.sp at tt ({corner_conditions(folder)}), nominal devices, "
                   f"{netlist_state(folder)}")
@@ -367,16 +372,9 @@ def recalibration(spec):
             axis.axvline(when * 1e6, color=colour, linestyle="--", linewidth=0.8,
                          label=label if axis is out_axis else None)
 
-    final = int(code[-1])
-    code_axis.annotate(f"{final} ({final:06b})", (microseconds[-1], final),
-                       xytext=(-4, 6), textcoords="offset points", ha="right", fontsize=7)
+    code_scale(code_axis, microseconds, code)
     out_axis.set_ylim(-RECAL_SPAN_MV * 1.05, RECAL_SPAN_MV * 1.8)
     out_axis.set_ylabel("out - vin (mV)")
-    code_axis.set_ylabel("trim code")
-    code_axis.set_xlabel("time (us)")
-    code_axis.set_ylim(-4, 67)
-    code_axis.set_yticks([0, 16, 32, 48, 63])
-    code_axis.set_xlim(microseconds[0], microseconds[-1])
     out_axis.legend(loc="upper left", ncol=3)
     footnote(fig, f"recal at {corner_conditions(folder)}, seed 1 trimmed at 27 C, "
                   f"{netlist_state(folder)}")

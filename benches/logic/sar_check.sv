@@ -225,31 +225,18 @@ module sar_check;
     // high for a negative hold. Each case waits for its requests to end.
     int pulses_pending = 0;
 
-    task automatic pulse_cal(input real rise_ns, input real hold_ns);
-        pulses_pending++;
-        fork begin
-            automatic real wait_ns = rise_ns - $realtime;
-            automatic real high_ns = hold_ns;
-            #(wait_ns);
-            cal = 1'b1;
-            if (high_ns >= 0.0) begin
-                #(high_ns);
-                cal = 1'b0;
-            end
-            pulses_pending--;
-        end join_none
-    endtask
+    typedef enum {CAL, LOAD} request_t;
 
-    task automatic pulse_load(input real rise_ns, input real hold_ns);
+    task automatic pulse(input request_t line, input real rise_ns, input real hold_ns);
         pulses_pending++;
         fork begin
             automatic real wait_ns = rise_ns - $realtime;
             automatic real high_ns = hold_ns;
             #(wait_ns);
-            load = 1'b1;
+            if (line == CAL) cal = 1'b1; else load = 1'b1;
             if (high_ns >= 0.0) begin
                 #(high_ns);
-                load = 1'b0;
+                if (line == CAL) cal = 1'b0; else load = 1'b0;
             end
             pulses_pending--;
         end join_none
@@ -657,7 +644,7 @@ module sar_check;
 
         raw_mv      = second_raw;
         cal_rise_ns = rising_after($realtime) + RELEASE_NS[phase];
-        pulse_cal(cal_rise_ns, HOLD_PERIODS[hold] * PERIOD);
+        pulse(CAL, cal_rise_ns, HOLD_PERIODS[hold] * PERIOD);
         walk_normal(SYNC_EDGES, first_code, 0, first_code);
         walk_restart(cal_rise_ns);
         end_case();
@@ -682,7 +669,7 @@ module sar_check;
         if (by_cal) begin
             search_from_reset(raw, case_index);
             cal_rise_ns = rising_after($realtime) + RELEASE_NS[(phase + 3) % PHASES];
-            pulse_cal(cal_rise_ns, HOLD_PERIODS[1] * PERIOD);
+            pulse(CAL, cal_rise_ns, HOLD_PERIODS[1] * PERIOD);
             walk_normal(SYNC_EDGES, trim, 0, trim);
             enter_restart(cal_rise_ns, restart_ns);
             wait (pulses_pending == 0);
@@ -694,7 +681,7 @@ module sar_check;
         edge_one_ns   = rising_after($realtime);
         stray_rise_ns = edge_one_ns + (k - 1) * PERIOD + RELEASE_NS[phase];
         restart_edge  = k + SYNC_EDGES;
-        pulse_cal(stray_rise_ns, HOLD_PERIODS[hold] * PERIOD);
+        pulse(CAL, stray_rise_ns, HOLD_PERIODS[hold] * PERIOD);
 
         if (restart_edge <= DONE_PERIOD) begin
             cal_ignored++;
@@ -725,7 +712,7 @@ module sar_check;
 
         edge_one_ns = rising_after($realtime);
         take_edge   = k + SYNC_EDGES - 1;
-        pulse_load(edge_one_ns + (k - 1) * PERIOD + RELEASE_NS[phase], HOLD_PERIODS[hold] * PERIOD);
+        pulse(LOAD, edge_one_ns + (k - 1) * PERIOD + RELEASE_NS[phase], HOLD_PERIODS[hold] * PERIOD);
 
         walk_search(DONE_PERIOD, code_at_done, done_edge, fire_count);
         judge_search(code_at_done, done_edge, fire_count);
@@ -778,14 +765,14 @@ module sar_check;
 
         code_in      = first;
         load_rise_ns = rising_after($realtime) + RELEASE_NS[phase];
-        pulse_load(load_rise_ns, HOLD_PERIODS[hold % 3] * PERIOD);
+        pulse(LOAD, load_rise_ns, HOLD_PERIODS[hold % 3] * PERIOD);
         walk_normal(SYNC_EDGES + 3, previous, SYNC_EDGES, first);
         wait (pulses_pending == 0);
         if (at_end(first)) range_end_cases++; else range_inner_cases++;
 
         code_in      = second;
         load_rise_ns = rising_after($realtime) + RELEASE_NS[(phase + 4) % PHASES];
-        pulse_load(load_rise_ns, HOLD_PERIODS[(hold + 1) % 3] * PERIOD);
+        pulse(LOAD, load_rise_ns, HOLD_PERIODS[(hold + 1) % 3] * PERIOD);
         walk_normal(SYNC_EDGES + 3, first, SYNC_EDGES, second);
         wait (pulses_pending == 0);
         if (at_end(second)) range_end_cases++; else range_inner_cases++;
@@ -808,7 +795,7 @@ module sar_check;
 
         raw_mv      = second_raw;
         cal_rise_ns = rising_after($realtime) + RELEASE_NS[phase];
-        pulse_cal(cal_rise_ns, HOLD_PERIODS[phase % HOLDS] * PERIOD);
+        pulse(CAL, cal_rise_ns, HOLD_PERIODS[phase % HOLDS] * PERIOD);
         walk_normal(SYNC_EDGES, first_code, 0, first_code);
         walk_restart(cal_rise_ns);
         end_case();
@@ -823,7 +810,7 @@ module sar_check;
         load_at_release_case(value, phase, -1.0);
         raw_mv      = raw;
         cal_rise_ns = rising_after($realtime) + RELEASE_NS[(phase + 5) % PHASES];
-        pulse_cal(cal_rise_ns, HOLD_PERIODS[hold] * PERIOD);
+        pulse(CAL, cal_rise_ns, HOLD_PERIODS[hold] * PERIOD);
         walk_normal(SYNC_EDGES, value, 0, value);
         walk_restart(cal_rise_ns);
         walk_normal(4, expected_code(), 0, expected_code());
