@@ -407,12 +407,14 @@ table, with times in clock periods from the edge of the request.
 A cal or load edge while done is low (during a search or a load at release)
 is ignored. A request is judged when it leaves its synchroniser, two rising
 edges after it rises, so a cal raised within the last 2.5 periods of a search
-starts a new one just after done rises, and a load raised within the last 2
-periods replaces the searched code. A search started by cal ignores the
-level of load, so a controller may leave load high after a load at release. range is taken with
-done, from the final code, and falls with it. It is high for a part whose
-offset lies beyond the trim span, and so also for a wrong vcm or a failed
-latch, which the controller can then report instead of using a large offset.
+starts a new one just after done rises, and a load raised within the last
+1.5 periods replaces the searched code. A search started by cal ignores the
+level of load, so a controller may leave load high after a load at release.
+
+The range flag is taken with done, from the final code, and falls with it.
+It is high for a part whose offset lies beyond the trim span, and so also
+for a wrong vcm or a failed latch, which the controller can then report
+instead of using a large offset.
 
 A re-calibration is drawn in the following sketch. The follower leaves
 normal mode on the third rising edge after cal, when done falls, closes on
@@ -528,15 +530,14 @@ are given in the following table, in mV.
 
 Every re-calibration ends within the 1.0 mV limit, with done 14.5 periods
 after it fell and range low. Where the new search keeps the code (tt, slow,
-fast, ff at 1.08 V), the residual is the offset with the loaded code, as it
-should be. At ss, 1.08 V, 125 C the search moves to code 30 and takes the
+fast, ff at 1.08 V), the residual is the offset with the loaded code. At ss, 1.08 V, 125 C the search moves to code 30 and takes the
 offset from 0.580 mV to 0.056 mV. For this draw the model's drift is 0.09 mV
 to 0.13 mV smaller than the transistors' at every corner away from 27 C, and
 the model's change of the offset at the reset code differs from the
 transistors' by about the same amount (0.08 mV to 0.12 mV). The model holds
 the VT mismatch constant, while on the transistors the draw's offset at the
-reset code moves with temperature too. A draw is not a distribution, so the
-model's 1.79 mV drift figure of section 8 stands as the model gives it.
+reset code moves with temperature too. One draw cannot test the model's
+tail, so the 1.79 mV drift figure of section 8 is kept as the model gives it.
 
 The re-calibration at ss, 1.08 V, 125 C is shown in the following figure
 (recal, seed 1, every block extracted). out - vin is clipped to 1.5 mV
@@ -544,7 +545,7 @@ during the search, where the integrations drive out far from vin.
 
 .. image:: recalibration.png
 
-range is shown on the transistors by the range bench of the sign-off run,
+The range flag is shown on the transistors by the range bench of the sign-off run,
 which copies the top-level wiring into the deck and puts a 40 mV source in
 series with the pair's non-inverting input (tt, nominal devices, every block
 extracted). With -40 mV the search ends at code 63 and with +40 mV at code 0,

@@ -56,7 +56,7 @@ The main figures of the OTA at typical are given in the following table (operati
 
 ## 2. Results
 
-The following table gives the figures of the last `make signoff`, the run that CI makes. The buffer's benches simulate all five blocks from their extracted layouts (capacitance only), joined by the route loads of `ip/core.spice`. signoff names this netlist "schematic" in its table, and "configured" in its values. The worst value over the corners is given, with the corner. The locked corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 125 C, passives bcs). Two crossings are added as corners, slow_cold_bcs_high (ss, 1.32 V, -40 C, passives bcs) and fast_hot_wcs (ff, 1.32 V, 125 C, passives wcs), and two rows are run at 1.08 V and 125 C with ss and ff devices.
+The following table gives the figures of the last `make signoff`, the run that CI makes. The buffer's benches simulate all five blocks from their extracted layouts (capacitance only), joined by the route loads of `ip/core.spice`. signoff names this netlist "schematic" in its table, and "configured" in its values. The worst value over the corners is given, with the corner. The locked corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 125 C, passives bcs). Two crossings are added as corners, slow_cold_bcs_high (ss, 1.32 V, -40 C, passives bcs) and fast_hot_wcs (ff, 1.32 V, 125 C, passives wcs), and the rows named for 1.08 V and 125 C are run there with ss and ff devices. The re-calibration rows take one mismatch draw a corner (seed 1), which the recal bench calibrates at 27 C and again at the corner.
 
 | Row | Limit | Result | Corner | Netlist | State |
 |---|---|---|---|---|---|
@@ -85,7 +85,7 @@ The following table gives the figures of the last `make signoff`, the run that C
 | SAR routing and antenna violations | 0 | 0 | | OpenROAD flow | met |
 | SAR setup and hold slack, slow and fast, 5 % derate | >= 0 ns | 8.92 ns and 0.120 ns | | OpenROAD flow | met |
 
-The datasheet (Datasheet, in `doc/`) gives the figures with their runs, the calibration timing, the model's yield and drift at each corner and the layouts, with plots made from the same run by `make plots`. The DC gain at a 1.08 V supply with vin 0.9 V is out of reach with this topology, because M6 and the input pair then have less than 0.2 V across them. The analysis and the recorded attempts are in section 4 of the design review. Every drawn block is signed off on its own, as given in the following table (`signoff run signoff/NAME.toml` for ota, trimdac, latch, tgate and bias, extracted, every check passed, in the CI run).
+The datasheet (Datasheet, in `doc/`) gives the figures with their runs, the calibration timing, the modes and the re-calibration at temperature, the model's yield and drift at each corner and the layouts, with plots made from the same run by `make plots`. The DC gain at a 1.08 V supply with vin 0.9 V is out of reach with this topology, because M6 and the input pair then have less than 0.2 V across them. The analysis and the recorded attempts are in section 4 of the design review. Every drawn block is signed off on its own, as given in the following table (`signoff run signoff/NAME.toml` for ota, trimdac, latch, tgate and bias, extracted, every check passed, in the CI run).
 
 | Block | Area | Row | Limit | Result |
 |---|---|---|---|---|
