@@ -10,6 +10,7 @@ mostly-null ota_alone: OTA open-loop gain and unity-gain frequency with 2 pF
 .include ip/trimdac.spice
 .include ip/tgate.spice
 .include ip/latch.spice
+.include ip/chopper.spice
 
 * ---- supply, reference and inputs --------------------------------------------
 vsupply   vdd      0      {vdd}
@@ -19,7 +20,7 @@ rvin      vin_src  inp    1k
 vvcm      vcm_src  0      0.8
 rvcm      vcm_src  vcm    1k
 
-* ---- normal mode: code 100000, th high, S_fb closed, latch idle --------------
+* ---- normal mode: code 100000, th high, S_fb closed, latch idle, phase 0 -----
 vt5       t5       0      {vdd}
 vt4       t4       0      0
 vt3       t3       0      0
@@ -29,31 +30,38 @@ vt0       t0       0      0
 vth       th       0      {vdd}
 vclose    close_fb 0      {vdd}
 vfire     fire     0      0
+vphase    phase    0      0
 
 * ---- blocks ------------------------------------------------------------------
-xbias     vdd 0 iref vbn vbdac                            bias
-xdut      vdd 0 inp inn out vbn trimp trimn               ota
-xtrim     vdd 0 vbdac t0 t1 t2 t3 t4 t5 th trimp trimn    trimdac
-xs_fb     vdd 0 sense inn close_fb                        tgate
-xlatch    vdd 0 out vcm fire comp                         latch
+xbias     vdd 0 iref vbn vbdac                                  bias
+xch1      vdd 0 inp inn pair_p pair_n phase                     chopper
+xdut      vdd 0 pair_p pair_n out vbn trimp trimn mirror drive  ota
+xch2      vdd 0 trimp trimn mirror drive phase                  chopper
+xtrim     vdd 0 vbdac t0 t1 t2 t3 t4 t5 th trimp trimn          trimdac
+xs_fb     vdd 0 sense inn close_fb                              tgate
+xlatch    vdd 0 out vcm fire comp                               latch
 cload     out      0      2p
 ccomp     comp     0      5f
 
 * ---- route loads, as in the core ---------------------------------------------
 cw_trimp  trimp    0      15f
 cw_trimn  trimn    0      15f
+cw_mirror mirror   0      5f
+cw_drive  drive    0      5f
 cw_inn    inn      0      10f
 cw_inp    inp      0      10f
+cw_pairp  pair_p   0      3f
+cw_pairn  pair_n   0      3f
 cw_sense  sense    0      20f
 cw_out    out      0      15f
 cw_vcm    vcm      0      20f
 cw_vbn    vbn      0      15f
 cw_vbdac  vbdac    0      20f
 
-* ---- loop break: 1 GH holds the DC point, 1 F brings the AC drive ------------
-lbreak    out      sense  1g
-cdrive    sense    drive  1
-vdrive    drive    0      dc 0 ac 1
+* ---- loop break: 1 GH holds the DC point, 1 F brings the AC stimulus ---------
+lbreak    out      sense    1g
+cstimulus sense    stimulus 1
+vstimulus stimulus 0        dc 0 ac 1
 
 .control
 ac dec 40 0.1 10g

@@ -34,14 +34,14 @@ CC   =      (31.0,   31.0)
 NETS = {
     "m1":   ("tail",  "trimp", "inn"),
     "m2":   ("tail",  "trimn", "inp"),
-    "m3":   ("vdd",   "trimp", "trimp"),
-    "m4":   ("vdd",   "trimn", "trimp"),
+    "m3":   ("vdd",   "trimp", "mirror"),
+    "m4":   ("vdd",   "trimn", "mirror"),
     "m5":   ("vss",   "tail",  "vbn"),
-    "m6":   ("vdd",   "out",   "trimn"),
+    "m6":   ("vdd",   "out",   "drive"),
     "m7":   ("vss",   "out",   "vbn"),
 }
 
-PORTS = ["vdd", "vss", "inp", "inn", "out", "vbn", "trimp", "trimn"]
+PORTS = ["vdd", "vss", "inp", "inn", "out", "vbn", "trimp", "trimn", "mirror", "drive"]
 
 # ------------------------------------------------------------------------------
 # Layers and pitches
@@ -61,7 +61,7 @@ STRAP_PITCH  = 1.0
 STRAP_WIDTH  = 0.4
 TRUNK_PITCH  = 1.4
 TRUNK_WIDTH  = 0.5
-TRUNKS       = ["vss", "vdd", "vbn", "tail", "trimp", "trimn", "inn", "inp", "out"]
+TRUNKS       = ["vss", "vdd", "vbn", "tail", "trimp", "trimn", "mirror", "drive", "inn", "inp", "out"]
 ROW_START    = len(TRUNKS) * TRUNK_PITCH + 2.0
 
 layout = pya.Layout()
@@ -233,13 +233,13 @@ box("nwell", ROW_START - 1.5, well_bottom, well_right, base)
 # Compensation beside the output stage
 # ------------------------------------------------------------------------------
 
-# Rz stands upright with its foot on the trimn gate strap of the output row
-# nearest the middle of Cc, so trimn takes no detour. Cc's top plate (zc) comes
+# Rz stands upright with its foot on the drive gate strap of the output row
+# nearest the middle of Cc, so drive takes no detour. Cc's top plate (zc) comes
 # first, its bottom plate on Metal5 is out.
 rz_width, rz_length = RZ
 cc_width, cc_length = CC
 middle = pmos_base + 1.0 + cc_length / 2
-foot = min((gates["trimn"] for gates, _ in output_rows), key=lambda y: abs(y - middle))
+foot = min((gates["drive"] for gates, _ in output_rows), key=lambda y: abs(y - middle))
 rz_x = well_right + 3.0
 rz_y = foot + 0.28
 head = rz_y + rz_length + 0.28
@@ -249,9 +249,9 @@ cc_y = max(head - cc_length / 2, pmos_base + 1.0)
 pcell("rppd", rz_x, rz_y, w="%gu" % rz_width, l="%gu" % rz_length, b=0)
 pcell("cmim", cc_x, cc_y, w="%gu" % cc_width, l="%gu" % cc_length)
 
-# trimn: the gate strap runs on to the foot
+# drive: the gate strap runs on to the foot
 via(1, rz_x + rz_width / 2, foot)
-straps.append(("trimn", foot, rz_x + rz_width / 2, 2))
+straps.append(("drive", foot, rz_x + rz_width / 2, 2))
 
 # zc: Rz head up to TopMetal1 and across to the top plate
 stack(rz_x + rz_width / 2, head, 1, 5)
@@ -281,14 +281,16 @@ for net, y, right, level in straps:
     reach[net] = (min(low, y), max(high, y))
 
 # Port trunks rise to the top edge. Their labels step down one by one, so that
-# they stay legible in the picture.
+# they stay legible in the picture, and a trunk that ends above its label is
+# drawn on down to it.
 for net, (low, high) in reach.items():
     x = trunk_x[net]
     if net in PORTS:
+        y = base + 0.5 - 2.2 * PORTS.index(net)
         high = max(high, base + 1.0)
+        low = min(low, y - 0.5)
     box("m3", x - TRUNK_WIDTH / 2, low - 0.25, x + TRUNK_WIDTH / 2, high + 0.25)
     if net in PORTS:
-        y = base + 0.5 - 2.2 * PORTS.index(net)
         box("m3pin", x - TRUNK_WIDTH / 2, y - 0.5, x + TRUNK_WIDTH / 2, y + 0.5)
         top.shapes(layer["m3pin"]).insert(pya.DText(net, pya.DTrans(x, y)))
 
