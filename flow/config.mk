@@ -21,10 +21,9 @@ export HOLD_SLACK_MARGIN  = 0.1
 # ---- floorplan ----------------------------------------------------------------
 # The core ring on TopMetal1/2 needs the platform's 17.5 um margin on every side,
 # and its TopMetal straps (13.6 um offset, 75.6 um pitch) need a core 54 um wide.
-export DIE_AREA           = 0 0 96.00 94.50
-export CORE_AREA          = 17.76 17.01 78.24 77.49
-# Buffered ports and fanout bring the cells to 0.68 of the core, the least
-# density the placer can reach.
+# The core is 180 sites by 23 rows, starting on a row boundary.
+export DIE_AREA           = 0 0 121.92 122.85
+export CORE_AREA          = 17.76 18.90 104.16 105.84
 export PLACE_DENSITY      = 0.70
 export MAKE_TRACKS        = $(FLOW_DIR)/make_tracks.tcl
 

@@ -50,8 +50,12 @@ timeout 300 vvp -n "$work/sar_reset.vvp" > "$work/sar_reset.log" 2>&1 \
 check_figure=$(figure failures "$work/sar_check.log")
 done_min_figure=$(figure done_cycles_min "$work/sar_check.log" '[0-9]+\.[0-9]+')
 done_max_figure=$(figure done_cycles_max "$work/sar_check.log" '[0-9]+\.[0-9]+')
+chop_min_figure=$(figure chop_done_cycles_min "$work/sar_check.log" '[0-9]+\.[0-9]+')
+chop_max_figure=$(figure chop_done_cycles_max "$work/sar_check.log" '[0-9]+\.[0-9]+')
 reset_figure=$(figure unknown_outputs "$work/sar_reset.log")
 echo "$check_figure"
 echo "$done_min_figure"
 echo "$done_max_figure"
+echo "$chop_min_figure"
+echo "$chop_max_figure"
 echo "$reset_figure"

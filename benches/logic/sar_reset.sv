@@ -14,9 +14,10 @@ module sar_reset;
     logic       comp;
     logic       cal;
     logic       load;
+    logic       chop;
     logic [5:0] code_in;
-    logic [5:0] trim, code;
-    logic       sel_in, sel_cm, close_fb, open_fb, fire, done, range;
+    logic [5:0] trim, code, fine, fgate;
+    logic       sel_in, sel_cm, close_fb, open_fb, fire, done, range, phase, fhalf;
 
     sar dut (.*);
 
@@ -30,16 +31,17 @@ module sar_reset;
     initial comp = 1'bx;
 
     always @(posedge fire)
-        comp = trim > 6'd37;
+        comp = trim > 6'd37 || fine > 6'd44;
 
     // ---- probes --------------------------------------------------------------
-    localparam int WIDTH = 19;
+    localparam int WIDTH = 33;
 
     logic [WIDTH-1:0] outputs;
     logic [WIDTH-1:0] ever_unknown = '0;
     int               probes = 0;
 
-    assign outputs = {trim, sel_in, sel_cm, close_fb, open_fb, fire, done, code, range};
+    assign outputs = {trim, sel_in, sel_cm, close_fb, open_fb, fire, done, code, range,
+                      phase, fine, fgate, fhalf};
 
     task automatic probe();
         probes++;
@@ -62,6 +64,7 @@ module sar_reset;
         rst_n   = 1'b0;
         cal     = 1'b0;
         load    = 1'b0;
+        chop    = 1'b0;
         code_in = 6'b010110;
 
         // power-up reset and a full search
@@ -83,6 +86,42 @@ module sar_reset;
         probe_edges(4);
         load = 1'b0;
         probe_edges(2);
+
+        // chopped calibration, a load while chopping, then cal with chop low
+        #(90.0);
+        chop = 1'b1;
+        #(40.0);
+        cal = 1'b1;
+        probe_edges(3);
+        cal  = 1'b0;
+        probe_edges(90);
+        #(170.0);
+        load = 1'b1;
+        probe_edges(4);
+        load = 1'b0;
+        chop = 1'b0;
+        probe_edges(3);
+        #(20.0);
+        cal = 1'b1;
+        probe_edges(3);
+        cal = 1'b0;
+        probe_edges(18);
+
+        // chopped calibration again, reset while chopping
+        #(230.0);
+        chop = 1'b1;
+        cal  = 1'b1;
+        probe_edges(3);
+        cal = 1'b0;
+        probe_edges(88);
+        #(60.0);
+        rst_n = 1'b0;
+        #(PROBE); probe();
+        probe_edges(2);
+        #(100.0);
+        rst_n = 1'b1;
+        probe_edges(18);
+        chop = 1'b0;
 
         // load at release, then cal with load still high
         #(60.0);
@@ -115,7 +154,7 @@ module sar_reset;
         #(PROBE); probe();
         probe_edges(2);
 
-        $display("%0d probes, unknown bits %b (trim[5:0] sel_in sel_cm close_fb open_fb fire done code[5:0] range)",
+        $display("%0d probes, unknown bits %b (trim[5:0] sel_in sel_cm close_fb open_fb fire done code[5:0] range phase fine[5:0] fgate[5:0] fhalf)",
                  probes, ever_unknown);
         $display("unknown_outputs = %0d", $countones(ever_unknown));
         $finish;
