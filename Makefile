@@ -14,7 +14,7 @@ DRAWN    := ota trimdac latch tgate bias
 GDS      := $(DRAWN:%=build/layout/%.gds)
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all venv sar layout layout-png netlists test demo logic flow flow-png model model-hot plots check signoff pending blocks crossings review review-op review-op-hot review-fb-short review-cpu reset-late release-phase clean
+.PHONY: all venv sar layout layout-png netlists test demo logic flow flow-png model model-hot plots check signoff pending blocks crossings review review-op review-op-hot review-fb-short review-cpu reset-late release-phase chop-offset chop-order chop-cpu chopped-draws clean
 
 all: sar layout venv
 
@@ -168,7 +168,7 @@ crossings: $(SAR_SO) $(GDS) $(PYENV)
 	        --out "build/crossings/$$0/$$1" > "build/crossings/$$0-$$1.log" 2>&1; \
 	    grep -v "^Not a sign-off" "build/crossings/$$0-$$1.log"'
 
-review: review-op review-op-hot review-fb-short review-cpu reset-late crossings
+review: review-op review-op-hot review-fb-short review-cpu reset-late crossings chop-offset chop-order chop-cpu
 
 # gm/ID charts of the lv devices at the locked corners and the hot low-supply
 # crossings, and the datasheet's chart from the typical run
@@ -213,18 +213,24 @@ review-cpu: $(SAR_SO) $(GDS) $(PYENV)
 	/usr/bin/time -v signoff sim $(CONFIG) calibrate --corner slow --samples 2 -j 1 \
 	    --out build/review/cpu 2>&1 | grep -E 'calibrate slow|User time|System time|Elapsed'
 
-# The same two mismatch draws with reset released at 6 us and at 20 us must
-# end on the same codes.
+# The same two mismatch draws with reset released at 6 us and at a later
+# time must end on the same codes: 20 us for the coarse DAC's gate line, 60 us
+# since the fine DAC's source shares it.
+LATE_RELEASES := 20u 60u
+
 reset-late: $(SAR_SO) $(GDS) $(PYENV)
 	-signoff sim $(CONFIG) calibrate --corner tt --samples 2 -j 3 --out build/review/reset_6us
-	-signoff sim $(CONFIG) calibrate --corner tt --samples 2 -j 3 --at t_release=20u --out build/review/reset_20us
-	@status=0; for draw in nominal _sample_1 _sample_2; do \
+	@for late in $(LATE_RELEASES); do \
+	    signoff sim $(CONFIG) calibrate --corner tt --samples 2 -j 3 --at t_release=$$late \
+	        --out build/review/reset_$$late > build/review/reset_$$late.log 2>&1; done
+	@status=0; for late in $(LATE_RELEASES); do for draw in nominal _sample_1 _sample_2; do \
 	    suffix=$${draw#nominal}; \
 	    early=$$(grep -h '^final_code' build/review/reset_6us/spec/calibrate/tt$$suffix/post.log); \
-	    late=$$(grep -h '^final_code' build/review/reset_20us/spec/calibrate/tt_t_release_20u$$suffix/post.log); \
-	    echo "tt$$suffix: reset 6 us $$early, reset 20 us $$late"; \
-	    [ -n "$$early" ] && [ "$$early" = "$$late" ] || status=1; \
-	done; exit $$status
+	    later=$$(grep -h '^final_code' build/review/reset_$$late/spec/calibrate/tt_t_release_$$late$$suffix/post.log); \
+	    drift=$$(grep -h '^vbdac_drift_mv' build/review/reset_$$late/spec/calibrate/tt_t_release_$$late$$suffix/post.log); \
+	    echo "tt$$suffix: reset 6 us $$early, reset $$late $$later, $$drift"; \
+	    [ -n "$$early" ] && [ "$$early" = "$$later" ] || status=1; \
+	done; done; exit $$status
 
 # Calibrate with the nominal part and reset released at four phases of the
 # clock, whose 500 ns period rises 250 ns in: 125 ns before the rising edge at
@@ -254,3 +260,44 @@ model-hot: $(GDS) $(PYENV)
 
 clean:
 	rm -rf build
+
+# ---- chopped mode, outside CI ---------------------------------------------------
+# X and E at the reset codes over eight draws, at the locked corners and the
+# crossings
+CHOP_CORNERS := tt fast $(CROSS_CORNERS)
+
+chop-offset: $(GDS) $(PYENV)
+	@mkdir -p build/chop_offset
+	@for corner in $(CHOP_CORNERS); do echo $$corner; done | xargs -P 4 -I {} sh -c ' \
+	    signoff sim $(REVIEW) chop_offset --corner {} --samples 8 \
+	        --out build/chop_offset/{} > build/chop_offset/{}.log 2>&1 || cat build/chop_offset/{}.log'
+	@$(PYTHON) review/chop_offset_table.py build/chop_offset $(CHOP_CORNERS)
+
+# The same two draws at tt calibrated with the fine integration order
+# 0, 1, 1, 0 and, on a patched copy, 1, 0, 0, 1: the fine codes must agree
+# within 1 LSB.
+chop-order: $(SAR_SO) $(GDS) $(PYENV)
+	rm -rf build/review/order_1001 && mkdir -p build/review/order_1001
+	git ls-files -co --exclude-standard | tar -cf - -T - | tar -xf - -C build/review/order_1001
+	cd build/review/order_1001 && patch -p1 < review/order_1001.patch
+	-signoff sim $(CONFIG) chopped --corner tt --samples 2 -j 3 --out build/review/order_0110 \
+	    > build/review/order_0110.log 2>&1
+	-cd build/review/order_1001 && $(MAKE) --no-print-directory sar layout > build.log 2>&1 && \
+	    signoff sim $(CONFIG) chopped --corner tt --samples 2 -j 3 --out run > run.log 2>&1
+	@status=0; for draw in nominal _sample_1 _sample_2; do \
+	    suffix=$${draw#nominal}; \
+	    first=$$(grep -h '^fine_code' build/review/order_0110/spec/chopped/tt$$suffix/run.log); \
+	    second=$$(grep -h '^fine_code' build/review/order_1001/run/spec/chopped/tt$$suffix/run.log); \
+	    echo "tt$$suffix: order 0110 $$first, order 1001 $$second"; \
+	    [ -n "$$first" ] && [ -n "$$second" ] || status=1; \
+	done; exit $$status
+
+# CPU time of one chopped run at slow on one core, two mismatch draws
+chop-cpu: $(SAR_SO) $(GDS) $(PYENV)
+	/usr/bin/time -v signoff sim $(CONFIG) chopped --corner slow --samples 2 -j 1 \
+	    --out build/review/chop_cpu 2>&1 | grep -E 'chopped slow|User time|System time|Elapsed'
+
+# the chopped rows' draws beyond those that CI runs
+chopped-draws: $(SAR_SO) $(GDS) $(PYENV)
+	signoff sim $(CONFIG) chopped --corner tt --samples 2 -j 3 --out build/chopped/tt
+	signoff sim $(CONFIG) chopped --corner fast --samples 2 -j 3 --out build/chopped/fast

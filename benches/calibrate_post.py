@@ -14,8 +14,8 @@ NORMAL_WINDOW = 0.4e-6
 STEP_GUARD = 20e-9
 
 
-def code_at(plot, when, half):
-    bits = [value_at(plot.scale, plot[f"v(t{k})"], when) > half for k in range(6)]
+def code_at(plot, when, half, prefix="t"):
+    bits = [value_at(plot.scale, plot[f"v({prefix}{k})"], when) > half for k in range(6)]
     return sum(1 << k for k, bit in enumerate(bits) if bit)
 
 

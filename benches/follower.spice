@@ -25,8 +25,19 @@ vt1       t1       0     0
 vt0       t0       0     0
 vth       th       0     {vdd}
 
+* ---- default mode: chopper in phase 0, fine code 100000, fine half with done ----
+vphase    phase    0     0
+vf5       f5       0     {vdd}
+vf4       f4       0     0
+vf3       f3       0     0
+vf2       f2       0     0
+vf1       f1       0     0
+vf0       f0       0     0
+vfh       fh       0     {vdd}
+
 .include ip/core.spice
 xcore     vdd 0 iref vin vcm out sense
-+         t0 t1 t2 t3 t4 t5 th sel_in sel_cm close_fb open_fb fire comp  core
++         t0 t1 t2 t3 t4 t5 th sel_in sel_cm close_fb open_fb fire comp
++         phase f0 f1 f2 f3 f4 f5 fh  core
 cload     out   0  2p
 ccomp     comp  0  5f

@@ -23,6 +23,14 @@ vclose    close_fb 0     pwl(0 {vdd} {t_open} {vdd} {t_open + 1n} 0)
 vopen     open_fb  0     pwl(0 0 {t_open} 0 {t_open + 1n} {vdd})
 vfire     fire     0     0
 vth       th       0     0
+vphase    phase    0     0
+vf5       f5       0     {vdd}
+vf4       f4       0     0
+vf3       f3       0     0
+vf2       f2       0     0
+vf1       f1       0     0
+vf0       f0       0     0
+vfh       fh       0     0
 vt5       t5       0     0
 vt4       t4       0     {vdd}
 vt3       t3       0     {vdd}
@@ -32,7 +40,8 @@ vt0       t0       0     {vdd}
 
 .include ip/core.spice
 xcore     vdd 0 iref vin vcm out out
-+         t0 t1 t2 t3 t4 t5 th sel_in sel_cm close_fb open_fb fire comp  core
++         t0 t1 t2 t3 t4 t5 th sel_in sel_cm close_fb open_fb fire comp
++         phase f0 f1 f2 f3 f4 f5 fh  core
 cload     out   0  2p
 ccomp     comp  0  5f
 

@@ -11,6 +11,7 @@ vvin      vin_src  0    0.8
 .control
 * calibrate reads offset before trim in this state
 alter vth dc = 0
+alter vfh dc = 0
 op
 let reset_mv = 1000 * (v(out) - v(vin))
 print reset_mv

@@ -37,6 +37,7 @@ vrst      rst_n    0   pwl(0 0 {t_release} 0 {t_release + 1n} {vdd})
 * ---- controller levels, ramped with the supply ----------------------------------------
 vload     load     0   pwl(0 0 1u {load_level * vdd})
 vcal      cal      0   pwl(0 0 {t_cal} 0 {t_cal + 1n} {cal_level * vdd})
+vchop     chop     0   0
 vci5      ci5      0   pwl(0 0 1u {code_in5 * vdd})
 vci4      ci4      0   pwl(0 0 1u {code_in4 * vdd})
 vci3      ci3      0   pwl(0 0 1u {code_in3 * vdd})
@@ -47,20 +48,24 @@ vci0      ci0      0   pwl(0 0 1u {code_in0 * vdd})
 * ---- buffer -------------------------------------------------------------------
 .include ip/core.spice
 xcore     vdd 0 iref vin vcm out out
-+         t0 t1 t2 t3 t4 t5 done sel_in sel_cm close_fb open_fb fire comp  core
++         t0 t1 t2 t3 t4 t5 done sel_in sel_cm close_fb open_fb fire comp
++         phase f0 f1 f2 f3 f4 f5 fh  core
 cload     out  0  2p
 ccomp     comp 0  5f
 
 * ---- SAR through d_cosim ------------------------------------------------------
-abits_in  [clk rst_n comp cal load ci5 ci4 ci3 ci2 ci1 ci0]
-+         [dclk drst_n dcomp dcal dload dci5 dci4 dci3 dci2 dci1 dci0]  to_logic
-adut      [dclk drst_n dcomp dcal dload dci5 dci4 dci3 dci2 dci1 dci0]
+abits_in  [clk rst_n comp cal load chop ci5 ci4 ci3 ci2 ci1 ci0]
++         [dclk drst_n dcomp dcal dload dchop dci5 dci4 dci3 dci2 dci1 dci0]  to_logic
+adut      [dclk drst_n dcomp dcal dload dchop dci5 dci4 dci3 dci2 dci1 dci0]
 +         [dt5 dt4 dt3 dt2 dt1 dt0 dsel_in dsel_cm dclose_fb dopen_fb dfire ddone
-+          dc5 dc4 dc3 dc2 dc1 dc0 drange]  sar
++          drange dphase dfc5 dfc4 dfc3 dfc2 dfc1 dfc0
++          df5 df4 df3 df2 df1 df0 dfh]  sar
 abits_out [dt5 dt4 dt3 dt2 dt1 dt0 dsel_in dsel_cm dclose_fb dopen_fb dfire ddone
-+          dc5 dc4 dc3 dc2 dc1 dc0 drange]
++          drange dphase dfc5 dfc4 dfc3 dfc2 dfc1 dfc0
++          df5 df4 df3 df2 df1 df0 dfh]
 +         [t5 t4 t3 t2 t1 t0 sel_in sel_cm close_fb open_fb fire done
-+          c5 c4 c3 c2 c1 c0 range]  to_analog
++          range phase fc5 fc4 fc3 fc2 fc1 fc0
++          f5 f4 f3 f2 f1 f0 fh]  to_analog
 
 .model sar       d_cosim    simulation = "$ROOT/build/sar/sar_cosim.so"
 .model to_logic  adc_bridge in_low = {vdd / 2} in_high = {vdd / 2}

@@ -22,10 +22,12 @@ set mid = "$&value"
 
 * the reset state, code 100000 with th low, as calibrate reads offset before trim
 alter vth dc = 0
+alter vfh dc = 0
 op
 let value = v(out) - v(vin)
 set reset = "$&value"
 alter vth dc = $supply
+alter vfh dc = $supply
 
 alter vt5 dc = 0
 op

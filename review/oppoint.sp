@@ -12,6 +12,7 @@ vvin      vin_src  0    0.8
 * ---- offset terms at vin 0.8 V ------------------------------------------------
 * reset state, code 100000 with th low: net correction +Iu/2
 alter vth dc = 0
+alter vfh dc = 0
 op
 let value = v(vdd)
 set supply = "$&value"
@@ -26,6 +27,7 @@ alter vt2 dc = $supply
 alter vt1 dc = $supply
 alter vt0 dc = $supply
 alter vth dc = $supply
+alter vfh dc = $supply
 op
 let value = v(out) - v(vin)
 set off_low = "$&value"
@@ -37,6 +39,7 @@ alter vt3 dc = 0
 alter vt2 dc = 0
 alter vt1 dc = 0
 alter vth dc = 0
+alter vfh dc = 0
 op
 let value = v(out) - v(vin)
 set off_step = "$&value"
@@ -49,6 +52,7 @@ print offset_reset_mv systematic_mv quarter_step_mv lsb_mv
 * ---- saturation margins at vin 0.7 V and 0.9 V, normal mode --------------------
 alter vt0 dc = 0
 alter vth dc = $supply
+alter vfh dc = $supply
 foreach level 0.7 0.9
   alter vvin dc = $level
   op
