@@ -31,8 +31,12 @@ vtrimn    trimn  0      {vdd - 0.45}
 xdut      vdd 0 vbdac f0 f1 f2 f3 f4 f5 fh trimp trimn  finedac
 
 * ---- saturation replicas -----------------------------------------------------
-.param unit_w = 4u  unit_l = 40u  source_w = 16u  source_l = 8u
-.param mirror_w = 4u  mirror_l = 8u  lift_w = 2u  lift_l = 8u
+* Each replica copies the terminal voltages of one device, so the margin is read
+* from the bench and holds on a netlist whose devices are renamed. Sizes follow
+* the block. The ladder's MSB leg ends in xl5b, which pinches off at t5 and is
+* the source's cascode, and the LSB leg in xl0b, which has the least headroom.
+.param unit_w = 1u  unit_l = 20u  source_w = 2u  source_l = 16u
+.param mirror_w = 1u  mirror_l = 5u   bias_w = 1u  bias_l = 5u
 
 .subckt ncopy drain gate source  w=1u l=1u
 edrain    d      0      drain   0  1
@@ -53,7 +57,7 @@ xsource   xdut.n5    xdut.nref  0          ncopy  w={source_w} l={source_l}
 xcascode  xdut.t5    xdut.vlad  xdut.m5    ncopy  w={unit_w}   l={unit_l}
 xlsb      xdut.t0    xdut.vlad  xdut.m0    ncopy  w={unit_w}   l={unit_l}
 xmirror   xdut.nref  xdut.pref  vdd        pcopy  w={mirror_w} l={mirror_l}
-xlift     xdut.vlad  xdut.pref  vdd        pcopy  w={lift_w}   l={lift_l}
+xbiasp    xdut.vlad  xdut.pref  vdd        pcopy  w={bias_w}   l={bias_l}
 
 .control
 op
@@ -155,7 +159,7 @@ foreach drop 0.55 0.45 0.40
   print iu_na lsb_na lsb_ratio
   print bit0_lsb bit1_lsb bit2_lsb bit3_lsb bit4_lsb bit5_lsb half_lsb dnl_lsb
 
-  * saturation margins with every bit on trimn
+  * saturation margins and switch drop with every bit on trimn
   foreach k 0 1 2 3 4 5 h
     alter vf$k dc = $supply
   end
@@ -165,7 +169,7 @@ foreach drop 0.55 0.45 0.40
   let cascode_margin_mv = 1000 * (v(xdut.t5) - v(xdut.m5) - @n.xcascode.xdevice.nsg13_lv_nmos[vdss])
   let lsb_leg_margin_mv = 1000 * (v(xdut.t0) - v(xdut.m0) - @n.xlsb.xdevice.nsg13_lv_nmos[vdss])
   let mirror_margin_mv = 1000 * (v(vdd) - v(xdut.nref) - abs(@n.xmirror.xdevice.nsg13_lv_pmos[vdss]))
-  let lift_margin_mv = 1000 * (v(vdd) - v(xdut.vlad) - abs(@n.xlift.xdevice.nsg13_lv_pmos[vdss]))
+  let bias_margin_mv = 1000 * (v(vdd) - v(xdut.vlad) - abs(@n.xbiasp.xdevice.nsg13_lv_pmos[vdss]))
   let switch_drop_mv = 1000 * (v(trimn) - v(xdut.t5))
   foreach k 4 3 2 1 0 h
     let drop = 1000 * (v(trimn) - v(xdut.t$k))
@@ -177,7 +181,7 @@ foreach drop 0.55 0.45 0.40
   let knee_mv = 1000 * v(xdut.knee)
   let vlad_mv = 1000 * v(xdut.vlad)
   print source_margin_mv finger_margin_mv cascode_margin_mv lsb_leg_margin_mv
-  print mirror_margin_mv lift_margin_mv switch_drop_mv n5_mv knee_mv vlad_mv
+  print mirror_margin_mv bias_margin_mv switch_drop_mv n5_mv knee_mv vlad_mv
   foreach k 0 1 2 3 4 5 h
     alter vf$k dc = 0
   end

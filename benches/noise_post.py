@@ -14,11 +14,47 @@ FREQUENCY = 100e3
 BAND = 2e3            # width of the narrow .noise bands about 100 kHz and 1 MHz
 WINDOWS = {"2us": 2e-6, "6us": 6e-6}
 
-# Devices between the two choppers: the pair, the mirror, the coarse DAC and
-# the choppers' own switches. Chopping moves their noise to odd multiples of
-# fchop, so at 100 kHz they add what they make about 1 MHz.
-CHOPPED = re.compile(r"^n\.xcore\.(xota\.xm[1-4]\.|xtrim\.|xch1\.|xch2\.)")
+# Devices between the two choppers: the pair and the mirror (the OTA's
+# devices with a drain or source on trimp or trimn), the coarse DAC and the
+# choppers' own switches. Chopping moves their noise to odd multiples of
+# fchop, so at 100 kHz they add what they make about 1 MHz. The OTA's devices
+# are found by their nets, because extraction renames them.
+CHOPPED_BLOCKS = re.compile(r"^n\.xcore\.(xtrim|xch1|xch2)\.")
+FIRST_STAGE = {"trimp", "trimn"}
 TOTAL = re.compile(r"^inoise_total_(.+?)\s*=\s*(\S+)\s*$")
+
+
+def first_stage_devices(path):
+    """Instance names of the OTA's devices with a drain or source on a
+    first-stage node, read from the run's netlist of the cells."""
+    lines = []
+    for line in open(path).read().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    names, inside = set(), False
+    for line in lines:
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == "ota"
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith("x") and len(words) > 4:
+            if {words[1], words[3]} & FIRST_STAGE:
+                names.add(words[0])
+    if not names:
+        raise RawError(f"{path} has no OTA device on trimp or trimn")
+    return names
+
+
+def is_chopped(name, first_stage):
+    if CHOPPED_BLOCKS.match(name):
+        return True
+    match = re.match(r"^n\.xcore\.xota\.([^.]+)\.", name)
+    return bool(match) and match.group(1) in first_stage
 
 
 def device_totals(path):
@@ -44,13 +80,13 @@ def device_totals(path):
     return devices
 
 
-def chopped_density(low, high):
+def chopped_density(low, high, first_stage):
     """Input density at 100 kHz with the chopped devices taken at 1 MHz."""
     if set(low) != set(high):
         raise RawError("the two bands list different devices")
-    chopped = [name for name in low if CHOPPED.match(name)]
-    if not chopped:
-        raise RawError("no chopped device in the .noise totals")
+    chopped = [name for name in low if is_chopped(name, first_stage)]
+    if not any(name.startswith("n.xcore.xota.") for name in chopped):
+        raise RawError("no OTA device of the first stage in the .noise totals")
     power = sum((high[name] if name in chopped else low[name]) ** 2 for name in low)
     return float(np.sqrt(power / BAND))
 
@@ -78,7 +114,8 @@ def main():
     # over a chopped window of 4 or 12 periods
     low = device_totals(os.path.join(folder, "noise_band_100k.txt"))
     high = device_totals(os.path.join(folder, "noise_band_1meg.txt"))
-    chopped = chopped_density(low, high)
+    first_stage = first_stage_devices(os.path.join(folder, "cells.spice"))
+    chopped = chopped_density(low, high, first_stage)
     print(f"chopped_noise_nv = {chopped * 1e9:.4g}")
     for name, window in WINDOWS.items():
         print(f"chop_decision_noise_{name}_uv = {3.5 * chopped / np.sqrt(2 * window) * 1e6:.4g}")

@@ -402,3 +402,85 @@ corner, and the crossing corners are those of review/review.toml.
    written out device by device, and the reading script accepts the three
    spellings that the raw file gives the saved vectors.
 
+8. Chopped mode
+---------------
+
+8.1 Chopper sized for CH2's resistance
+   The first chopper used 96u PMOS switches on wells tied to their c and d
+   sides, which held CH2 near 250 Ohm at the slow corner's trim level
+   (0.6 V, 1.08 V, -40 C), as planned for its pole with the mirror line.
+   With both choppers in the core the follower's phase margin fell from
+   63.9 deg to 49.3 deg at slow_cold_bcs_high (loopgain, extracted), because
+   the switches' capacitance on inn and on the first-stage nodes costs more
+   than their resistance saves. Shorting one chopper at a time (schematic,
+   24u switches) put 4.4 deg on CH1 and 2.5 deg on CH2. The switches are now
+   24u PMOS and 4u NMOS, which gives 56.6 deg there. CH2 then reads
+   0.93 kOhm at 0.6 V at slow, and the 300 Ohm target stands in the pending
+   list.
+
+8.2 Operating point lost in the chopper's drivers
+   The first drivers made a break-before-make from two cross-coupled NOR
+   gates. With the narrower switches the OTA's own bench (ota_alone,
+   extracted OTA) failed gmin and source stepping at slow, fell back to a
+   transient operating point and measured no UGF. The drivers are now a
+   plain inverter chain, whose operating point has no feedback. The PMOS of
+   both sides overlap for 0.17 ns to 0.33 ns at each edge, which joins nodes
+   that sit within millivolts of each other.
+
+8.3 Co-simulation vector wider than 32 bits
+   With the chopped mode's outputs the SAR's output vector grew to 33 bits,
+   and every output arrived one bit lower: the reset code read 010000 and
+   calibrate's first two integrations ran at the same trial code. ngspice's
+   Verilator shim sets and reads each vector bit with a 32-bit shift, so the
+   top bit is lost. code, which equals trim, is left out of the wrapper, and
+   the vector has 27 bits.
+
+8.4 Fine DAC bias under mismatch
+   The first fine DAC set its ladder's gate from a 0.3u x 4u reference and a
+   knee at 0.9 of its current. Over eight draws the knee left triode in some,
+   the 4 Iu source fell out of saturation (down to -11 mV) and the DNL reached
+   9.7 LSB at slow (finedac_block). The source is now a mirror of four unit
+   fingers, and the knee a copy of the source at half its current.
+
+8.5 Mirror fingers of different widths
+   A 1u x 5u PMOS diode and a 4u x 5u output, and an 8u x 4u NMOS diode and
+   a 2u x 4u source, gave a fine LSB of 0.55 of Iu/16 at tt. Narrow devices
+   of this kit carry less than their W/L says. Every mirror is now built
+   from fingers of one width (ng), and the LSB reads 0.99 of Iu/16 at tt.
+
+8.6 Fine DAC settling after power-up
+   With a 4u x 80u ladder and 2 Iu into its gates the ladder's gate line
+   still rose 80 us after power-up, and the buffer's offset moved by up to
+   0.1 mV through the default search (a power-up transient of the
+   follower, scratch deck, tt). The gates charge from 0.2 uA, and the
+   ladder's nodes carry a few nA that must move its channels' charge. The
+   ladder units are now 1u x 20u and the bias branches run at 16 Iu and
+   32 Iu, so the offset is within 4 uV of its final value 6 us after
+   power-up. The DNL stayed near 0.2 LSB.
+
+8.7 Settling measure reaching into the next edge
+   The chopped bench first gave 500 ns of settling at tt although the output
+   settled within 15 ns of each edge. The output starts to move a fraction
+   of a nanosecond before the phase crosses mid-supply, and the flatness
+   check ended at the edge. The half period's value is now read over 50 ns
+   that end 10 ns before the next edge, with a test case whose output moves
+   early.
+
+8.8 Chopped noise estimate on the extracted OTA
+   The chopped estimate first found the first-stage devices by their names
+   in the schematic, which extraction changes, so on the sign-off netlist it
+   counted nothing of the OTA as chopped and gave the unchopped figure. The
+   devices are now found by their drains and sources on trimp and trimn in
+   the run's own netlist of the cells, and a missing one fails the bench.
+
+8.9 Loops of operating points in ngspice control
+   The fine_step deck first measured nothing. A vector made with let belongs
+   to the plot of its time and is gone once op makes a new plot, and if
+   compared a loop word with a string as a number. Loop state is kept in
+   variables (set), and the settings are numbers.
+
+8.10 SAR grown past its die
+   With the chopped sequence the SAR has 318 cells (40 flops) and needed
+   126 % of the old 96.0 um x 94.5 um die. The die is now 121.92 um x
+   122.85 um, which routes with no violation.
+
