@@ -269,7 +269,7 @@ CHOP_CORNERS := tt fast $(CROSS_CORNERS)
 chop-offset: $(GDS) $(PYENV)
 	@mkdir -p build/chop_offset
 	@for corner in $(CHOP_CORNERS); do echo $$corner; done | xargs -P 4 -I {} sh -c ' \
-	    signoff sim $(REVIEW) chop_offset --corner {} --samples 8 \
+	    signoff sim $(REVIEW) chop_offset --corner {} --samples 8 -j 2 \
 	        --out build/chop_offset/{} > build/chop_offset/{}.log 2>&1 || cat build/chop_offset/{}.log'
 	@$(PYTHON) review/chop_offset_table.py build/chop_offset $(CHOP_CORNERS)
 

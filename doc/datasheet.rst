@@ -20,28 +20,34 @@ sets the code, two clock periods a bit. For each bit the loop is opened with
 both inputs at the 0.8 V common mode, the offset is integrated on Cc for one
 500 ns period, which multiplies it by gm1·T/Cc (about 120), and a StrongARM
 latch reads the sign of the output against the common mode. A half-unit DAC
-cell switched by done centres the final error within half a step.
+cell switched by done centres the final error within half a step. In the
+chopped mode, started by a cal edge with chop high, two choppers around the
+first stage swap its halves at 1 MHz and a fine DAC after the second chopper
+removes what the choppers leave, so the average offset falls to tens of uV
+(section 12).
 
 .. code-block:: text
 
                     S_in
       vin ---------o/o--+
                     S_cm |      +-------------------+
-      vcm --+------o/o--+-inp-->|                   |
+      vcm --+------o/o--+-inp-->|  CH1              |
             |       S_int       |   ota             |---+--- out ---+--- 2 pF
             +------o/o--+-inn-->|   5T pair, PMOS   |   |           |
                         |       |   CS, Rz + Cc     |   |         sense
                         |       +-------------------+   |           |
+                        |        CH2 mirror ^ ^ drive   |           |
                         |          trimp ^   ^ trimn    |           |
                         +-----o/o--------|---|----------------------+
                               S_fb       |   |
       iref --> bias --vbdac--> trimdac --+---+
+                        |          finedac --+---+ fine XOR phase
                     --vbn----> ota    ^ trim[5:0], th = done
                                       |
-      vcm, out ---> latch --comp--> sar ---> switch enables, fire, done
+      vcm, out ---> latch --comp--> sar ---> switch enables, fire, done, phase
                       ^ fire          ^  |
-                                      |  +--> code[5:0], range
-                  clk 2 MHz, rst_n, cal, load, code_in[5:0]
+                                      |  +--> code[5:0], fine[5:0], range
+                  clk 2 MHz, rst_n, cal, load, chop, code_in[5:0]
 
 2. Pins
 -------
@@ -98,10 +104,23 @@ The pins of the buffer are listed in the following table.
    * - range
      - output
      - high with done when the final code is 000000 or 111111
+   * - chop
+     - input
+     - sampled at an accepted cal edge: high makes that calibration the
+       chopped sequence, and the buffer chops until the next calibration or
+       reset
+   * - phase
+     - output
+     - chopper phase, toggling on every rising clock edge in chopped
+       operation (1 MHz), low otherwise
+   * - fine[5:0]
+     - output
+     - fine trim code in use, 100000 in the default mode
 
-cal and load pass through two-flop synchronisers, as rst_n does, so they may
-change at any time. code_in is not synchronised and must be steady while it is
-taken (section 6).
+cal, load and chop pass through two-flop synchronisers, as rst_n does, so
+they may change at any time, but chop must be high no later than cal rises.
+code_in is not synchronised and must be steady while it is taken
+(section 6). The chopped mode is described in section 12.
 
 3. Operating conditions
 -----------------------
@@ -140,8 +159,11 @@ the crossings named with them.
 
 The following table gives the worst figure over the corners of the sign-off
 run (``make signoff``, the run that CI makes), with the corner where it
-occurs. All five blocks are simulated from their extracted layouts
-(capacitance only), joined by the route loads of the top level (section 10).
+occurs. All five drawn blocks are simulated from their extracted layouts
+(capacitance only), and both choppers, held in phase 0, and the fine DAC at
+code 100000 from their schematics, joined by the route loads of the top
+level (section 10). The figures before the choppers and the fine DAC were
+added (the sign-off run of the modes) are given beside them.
 Two crossings are sign-off corners as well:
 slow_cold_bcs_high (ss, 1.32 V, -40 C, bcs passives) and fast_hot_wcs (ff,
 1.32 V, 125 C, wcs passives).
@@ -152,94 +174,123 @@ slow_cold_bcs_high (ss, 1.32 V, -40 C, bcs passives) and fast_hot_wcs (ff,
 
    * - Parameter
      - Limit
-     - Value
+     - Value (before)
      - Where
      - Run, netlist
    * - Residual offset, 8 draws at tt, slow and fast
      - <= 1.0 mV
-     - 0.278 mV
-     - fast, draw 1
+     - 0.261 mV (0.278)
+     - fast, draw 3
      - calibrate, extracted
    * - Residual offset, nominal devices
      - <= 1.0 mV
-     - 0.180 mV
+     - 0.203 mV (0.180)
      - slow
      - calibrate, extracted
    * - Done after reset release
      - <= 16 periods
-     - 14.0 periods
+     - 14.0 periods (14.0)
      - every corner
      - calibrate, extracted
    * - Supply current, reference included
      - <= 300 uA
-     - 282.6 uA
+     - 288.6 uA (282.6)
      - tt
      - calibrate, extracted
    * - Phase margin, 2 pF, vin 0.7 V to 0.9 V
      - >= 55 deg
-     - 63.9 deg
+     - 56.5 deg (63.9)
      - slow_cold_bcs_high
      - loopgain, extracted
    * - Open-loop DC gain, vin 0.7 V to 0.9 V
      - >= 60 dB
-     - 53.2 dB
+     - 53.2 dB (53.2)
      - slow, vin 0.9 V
      - openloop, extracted
    * - Unity-gain frequency, 2 pF
      - >= 20 MHz
-     - 28.7 MHz
+     - 28.4 MHz (28.7)
      - fast_hot_wcs
      - openloop, extracted
    * - Unity-gain frequency at 1.08 V, 125 C
      - >= 20 MHz
-     - 25.6 MHz
+     - 25.1 MHz (25.6)
      - ss
      - openloop, extracted
    * - Settling to 0.1 %, 0.7 V to 0.9 V and back
      - <= 200 ns
-     - 33.3 ns
-     - fast_hot_wcs
+     - 33.1 ns (33.3)
+     - fast
      - settle, extracted
    * - Input noise at 100 kHz (estimate)
      - <= 25 nV/rtHz
-     - 44.0 nV/rtHz
+     - 44.3 nV/rtHz (44.0)
      - fast
      - noise, extracted
    * - Model code against transistors
      - <= 1 LSB
-     - 1 LSB, 28 of 29 runs equal
-     - fast, draw 1
+     - 0 LSB, 29 of 29 runs equal (1 LSB)
+     - every run
      - calibrate, model and extracted
    * - Calibration yield, 10,000 parts
      - >= 99.9 %
-     - 100 %
+     - 100 % (100 %)
      - slow
      - model
    * - Offset drift, 27 C to 125 C after a trim at 27 C (stretch)
      - <= 1.5 mV
-     - 1.79 mV
+     - 1.53 mV (1.79)
      - tt, 99.9 % point
      - model
    * - Residual after re-calibration, one draw trimmed at 27 C
      - <= 1.0 mV
-     - 0.278 mV
+     - 0.169 mV (0.278)
      - fast
      - recal, extracted
    * - Residual after re-calibration at 1.08 V, 125 C
      - <= 1.0 mV
-     - 0.217 mV
-     - ff
+     - 0.160 mV (0.217)
+     - ss
      - recal, extracted
+   * - Chopped residual, nominal devices and two draws at slow
+     - <= 100 uV
+     - 27.1 uV
+     - fast
+     - chopped, extracted and schematic
+   * - Chopping ripple
+     - <= 1.0 mV
+     - 0.239 mV
+     - fast
+     - chopped, extracted and schematic
+   * - Settling after a chop edge to 0.1 mV
+     - <= 200 ns
+     - 35.5 ns
+     - fast
+     - chopped, extracted and schematic
+   * - Done after a cal edge with chop high
+     - <= 84 periods
+     - 83.0 periods
+     - every corner
+     - chopped, extracted and schematic
+   * - Input noise at 100 kHz, chopped (estimate, stretch)
+     - <= 25 nV/rtHz
+     - 26.2 nV/rtHz
+     - fast
+     - noise, extracted
 
 The plots of this datasheet are drawn from the same run by doc/plots.py
 (``make plots``), and the layout pictures by the layout scripts and
 flow/png.py.
 
 The DC gain misses its limit with vin at 0.9 V, where M6 and the input pair
-have less than 0.2 V across them at a 1.08 V supply. It reads 58.6 dB at tt
-and 60.1 dB at fast, and 48.7 dB at ss, 1.08 V, 125 C. The input noise is a
-stretch figure and misses its limit, and so does the drift, at 1.79 mV
-against 1.5 mV. Section 12 lists these items.
+have less than 0.2 V across them at a 1.08 V supply. It reads 58.5 dB at tt
+and 60.0 dB at fast, and 48.7 dB at ss, 1.08 V, 125 C. The input noise is a
+stretch figure and misses its limit, and so does the drift, at 1.53 mV
+against 1.5 mV. The choppers cost 7.4 deg of phase margin at
+slow_cold_bcs_high, where 1.5 deg remain above the limit, and the fine DAC's
+bias adds 6 uA to the supply current (section 12). The chopped rows are the
+project's own, for the chopped mode of section 12. Section 13 lists the open
+items.
 
 The loop gain of the follower at vin 0.8 V is shown in the following figure
 (loopgain, Tian's method, extracted).
@@ -251,11 +302,12 @@ error grows away from it by the input step over the open-loop gain (0.1 V
 over 450, about 0.22 mV, at 53 dB). The following table gives the error after
 calibration, the larger of |out - vin| with vin stepped to 0.7 V and to 0.9 V
 (follow_error_mv of calibrate, worst of the runs named), with the DC gain
-beside it (openloop, worst of vin 0.7 V, 0.8 V and 0.9 V). Every block is
-extracted. The locked corners and the added corners come from the sign-off
-run, and the two 1.08 V, 125 C rows from ``signoff sim review/review.toml
-calibrate --samples 2`` at slow_hot and fast_low_hot with the gain of the
-sign-off run's dc_gain_hot_low row.
+beside it (openloop, worst of vin 0.7 V, 0.8 V and 0.9 V). The locked corners
+and the added corners come from the sign-off run, with the drawn blocks
+extracted. The two 1.08 V, 125 C rows come from ``signoff sim
+review/review.toml calibrate --samples 2`` at slow_hot and fast_low_hot with
+the gain of the dc_gain_hot_low row, both from the sign-off run of the modes,
+before the choppers and the fine DAC were added, and were not repeated.
 
 .. list-table::
    :header-rows: 1
@@ -267,24 +319,24 @@ sign-off run's dc_gain_hot_low row.
      - DC gain
    * - tt
      - nominal and 8 draws
-     - 0.289 mV
-     - 58.6 dB
+     - 0.275 mV
+     - 58.5 dB
    * - slow
      - nominal and 8 draws
-     - 0.367 mV
+     - 0.338 mV
      - 53.2 dB
    * - fast
      - nominal and 8 draws
-     - 0.279 mV
-     - 60.1 dB
+     - 0.266 mV
+     - 60.0 dB
    * - slow_cold_bcs_high
      - nominal
-     - 0.112 mV
-     - 61.6 dB
+     - 0.084 mV
+     - 61.5 dB
    * - fast_hot_wcs
      - nominal
-     - 0.110 mV
-     - 60.1 dB
+     - 0.062 mV
+     - 60.0 dB
    * - ss, 1.08 V, 125 C
      - nominal and 2 draws
      - 0.291 mV
@@ -462,8 +514,26 @@ following table.
      - 28
    * - cal with load held high
      - 28
+   * - Chopped calibration, X and E in all four sign combinations, three
+       sizes each, every step set and latch offset
+     - 240
+   * - Chopped calibration with E either side of every fine code boundary
+     - 252
+   * - chop high at reset release
+     - 21
+   * - cal while chopping, chopped again or default
+     - 28
+   * - chop falling while chopping
+     - 14
+   * - load while chopping
+     - 14
+   * - cal or load edges during a chopped calibration
+     - 48
 
-Every case ends with no failure, and the reset test finds no unknown output.
+Every case ends with no failure, and the reset test finds no unknown output
+among the 33 outputs. After every chopped calibration the bench checks each
+fine gate and the fine half cell in both phases and the chopped average
+against its model.
 Load at release gives done 2.50 to 3.50 periods after release, and a
 re-calibration gives done exactly 14.5 periods after done falls. Of the cal
 edges raised during a search, 88 were ignored and 16, raised in its last
@@ -493,62 +563,67 @@ are given in the following table, in mV.
      - Model's drift
      - Residual at 27 C
    * - tt
-     - 30
-     - -0.168, 0.000
-     - 30
-     - 0.168
+     - 31
+     - -0.159, 0.000
+     - 31
+     - 0.159
      - 0.000
-     - -0.168
+     - -0.159
    * - slow
-     - 31
-     - -0.075, -0.249
-     - 31
-     - 0.075
-     - -0.164
-     - 0.174
+     - 32
+     - 0.009, -0.167
+     - 32
+     - 0.009
+     - -0.254
+     - 0.176
    * - fast
-     - 30
-     - 0.279, 0.335
-     - 30
-     - 0.278
-     - 0.209
-     - -0.056
-   * - ss, 1.08 V, 125 C
      - 31
-     - 0.580, 0.406
-     - 30
-     - 0.056
-     - 0.285
-     - 0.174
+     - 0.170, 0.215
+     - 31
+     - 0.169
+     - 0.381
+     - -0.045
+   * - ss, 1.08 V, 125 C
+     - 32
+     - 0.463, 0.288
+     - 31
+     - 0.160
+     - 0.445
+     - 0.176
    * - ff, 1.08 V, 125 C
-     - 30
-     - 0.217, 0.374
-     - 30
-     - 0.217
-     - 0.248
-     - -0.157
+     - 31
+     - 0.094, 0.254
+     - 31
+     - 0.092
+     - 0.417
+     - -0.160
 
 Every re-calibration ends within the 1.0 mV limit, with done 14.5 periods
 after it fell and range low. Where the new search keeps the code (tt, slow,
-fast, ff at 1.08 V), the residual is the offset with the loaded code. At ss, 1.08 V, 125 C the search moves to code 30 and takes the
-offset from 0.580 mV to 0.056 mV. For this draw the model's drift is 0.09 mV
-to 0.13 mV smaller than the transistors' at every corner away from 27 C, and
-the model's change of the offset at the reset code differs from the
-transistors' by about the same amount (0.08 mV to 0.12 mV). The model holds
-the VT mismatch constant, while on the transistors the draw's offset at the
-reset code moves with temperature too. One draw cannot test the model's
-tail, so the 1.79 mV drift figure of section 8 is kept as the model gives it.
+fast, ff at 1.08 V), the residual is the offset with the loaded code. At ss,
+1.08 V, 125 C the search moves to code 31 and takes the offset from 0.463 mV
+to -0.160 mV. For this draw the model's drift is 0.09 mV to 0.17 mV larger
+than the transistors' at every corner away from 27 C, and the model's change
+of the offset at the reset code differs from the transistors' by about the
+same amount (0.08 mV to 0.14 mV). The model holds the VT mismatch constant,
+while on the transistors the draw's offset at the reset code moves with
+temperature too. Before the choppers and the fine DAC were added the model's
+drift was 0.09 mV to 0.13 mV smaller than the transistors', so the gap moved
+with the change of the first stage's loads. One draw cannot test the model's
+tail, so the 1.53 mV drift figure of section 8 is kept as the model gives it.
 
 The re-calibration at ss, 1.08 V, 125 C is shown in the following figure
-(recal, seed 1, every block extracted). out - vin is clipped to 1.5 mV
+(recal, seed 1, the drawn blocks extracted). out - vin is clipped to 1.5 mV
 during the search, where the integrations drive out far from vin.
 
 .. image:: recalibration.png
 
 The range flag is shown on the transistors by the range bench of the sign-off run,
 which copies the top-level wiring into the deck and puts a 40 mV source in
-series with the pair's non-inverting input (tt, nominal devices, every block
-extracted). With -40 mV the search ends at code 63 and with +40 mV at code 0,
+series with the pair's non-inverting gate, between CH1 and the OTA (tt,
+nominal devices, the drawn blocks extracted). A test of the project
+(tests/test_core_copy.py) compares the copy with ip/core.spice and fails on
+any difference but the offset source. With -40 mV the search ends at code 63 and with +40 mV at code 0,
 and range is high in both. On the eight draws at tt of the calibrate bench
 range is low.
 
@@ -608,16 +683,16 @@ given at the 99.9 % point and at the worst of the 10,000 parts.
      - Latch term, 99.9 % / worst (mV)
    * - tt
      - 0.507
-     - 116.2
+     - 115.6
      - 100.00 %
-     - 0.375 / 0.415
-     - 0.143 / 0.175
+     - 0.349 / 0.396
+     - 0.087 / 0.107
    * - slow
      - 0.429
-     - 123.3
+     - 120.2
      - 100.00 %
-     - 0.343 / 0.393
-     - 0.147 / 0.175
+     - 0.324 / 0.429
+     - 0.090 / 0.108
    * - fast
      - 0.640
      - 100.1
@@ -648,9 +723,11 @@ residuals of the 10,000 parts at slow are shown in the following figure
 9. Layout
 ---------
 
-Every analog block is drawn by a klayout.db script in layout/, which places
-the kit's PCells one at a time. The OTA has a common-centroid input pair and
-an interdigitated mirror, and the trim DAC a unit array with a cascode finger
+Every analog block of the default mode is drawn by a klayout.db script in
+layout/, which places the kit's PCells one at a time, and the chopper and
+the fine DAC are not drawn yet. The OTA has a common-centroid input pair and
+an interdigitated mirror, brings out the mirror's gate line and M6's gate as
+the pins mirror and drive, and the trim DAC a unit array with a cascode finger
 a unit. The latch is drawn mirror-symmetric about its vertical axis, with the
 input pair and both cross-coupled pairs in two-row common centroids (ABBA
 over BAAB) with dummies, and out_n, out_p, mid_n and mid_p on mirrored
@@ -670,8 +747,8 @@ following table (sign-off run of each block's configuration).
      - Area
      - Checks
    * - ota
-     - 227.0 um x 143.9 um
-     - 32,660 um2
+     - 229.8 um x 143.9 um
+     - 33,063 um2
      - DRC, LVS (signoff/ota.toml)
    * - trimdac
      - 82.2 um x 101.1 um
@@ -690,9 +767,9 @@ following table (sign-off run of each block's configuration).
      - 4,834 um2
      - DRC, LVS (signoff/bias.toml)
    * - sar
-     - 96.0 um x 94.5 um die, 162 cells (23 flops)
-     - 9,072 um2
-     - routing and antenna, no violation; setup slack 8.92 ns, hold slack 0.120 ns at slow and fast with a 5 % derate
+     - 121.92 um x 122.85 um die, 318 cells (40 flops)
+     - 14,978 um2
+     - routing and antenna, no violation; setup slack 9.04 ns, hold slack 0.093 ns at slow and fast with a 5 % derate
 
 .. image:: ../layout/ota.png
 
@@ -721,7 +798,7 @@ set the poles stay short. Every block is shown at its drawn size.
           +----------------------+  |                                  |
       +------------------+          |                                  |
       | trimdac          |          | ota                              |
-      | 82.2 x 101.1     |          | 227.0 x 143.9                    |
+      | 82.2 x 101.1     |          | 229.8 x 143.9                    |
       +------------------+          | NMOS: pair, tail, M7             |
       +-----------+ +-----------+   +----------------------------------+
       | bias      | | latch     |
@@ -732,7 +809,10 @@ set the poles stay short. Every block is shown at its drawn size.
 
 The OTA's pins lie on its top edge at the left, so the switches sit above
 them and the trim DAC beside them. The latch sits beside the bias below the
-DAC.
+DAC. The choppers and the fine DAC are not drawn yet. CH1 is planned between
+the switches and the pair's pins, CH2 beside the OTA's mirror pins, and the
+fine DAC beside the trim DAC, and their nets carry the loads of those
+places.
 
 Each net between blocks carries a wire load in the top level (ip/core.spice)
 from its route length, at 0.1 fF/um for a 0.5 um Metal3 route with its
@@ -752,17 +832,26 @@ in the top level, while each block's own wiring comes from its extraction.
      - Length
      - Load
    * - trimp, trimn
-     - trim DAC to the OTA's mirror, side by side
-     - 150 um
-     - 15 fF each
+     - trim DAC to CH2 beside the OTA's mirror, side by side, and on to
+       the fine DAC
+     - 180 um
+     - 18 fF each
+   * - mirror, drive
+     - CH2 to the OTA's mirror and M6 pins
+     - 50 um
+     - 5 fF each
    * - inn
-     - S_fb and S_int to the input pair
+     - S_fb and S_int to CH1
      - 100 um
      - 10 fF
    * - inp
-     - S_in and S_cm to the input pair
+     - S_in and S_cm to CH1
      - 100 um
      - 10 fF
+   * - pair_p, pair_n
+     - CH1 to the input pair
+     - 30 um
+     - 3 fF each
    * - sense
      - load pin back to S_fb
      - 200 um
@@ -780,9 +869,9 @@ in the top level, while each block's own wiring comes from its extraction.
      - 150 um
      - 15 fF
    * - vbdac
-     - bias to the DAC's unit gates
-     - 200 um
-     - 20 fF
+     - bias to the DAC's unit gates and on to the fine DAC
+     - 230 um
+     - 23 fF
 
 11. Device charts
 -----------------
@@ -863,7 +952,182 @@ finger, so the DAC's 0.3 um unit, whose narrow-width effect it does not hold,
 is sized from its own operating point (trimdac_block) rather than from the
 chart.
 
-12. Open items
+12. Chopped mode
+----------------
+
+12.1 Design
+~~~~~~~~~~~
+
+The trimmed buffer keeps half a coarse step, the latch term and the trim's
+drift with 1/gm1. The chopped mode removes them. Two choppers swap the roles
+of the two halves of the first stage on every rising clock edge, so fchop is
+1 MHz. CH1 swaps inp and inn at the gates of M1 and M2. CH2 swaps which
+first-stage node (trimp, the drain of M1 and M3, or trimn, the drain of M2 and
+M4) drives the mirror's gate line and which drives M6 with Rz. The two swaps
+cancel for the signal, while the offsets of the pair, the mirror and the
+coarse DAC, which injects at trimp and trimn, change sign with the phase and
+average to zero at out.
+
+What follows CH2 is not chopped. The second stage needs a small difference
+between its gate and the mirror's, set by M6 against M3 and M4 and by M6's
+drain voltage. Referred to the input it is E, and X is the part of the
+offset that the choppers reverse. A fine DAC with an LSB of Iu/16 sits on
+trimp and trimn beside the coarse DAC, and the SAR drives its gates with the
+fine code XOR phase, so its current changes side with CH2 and acts after it.
+The fine search nulls E, and the coarse search nulls X, so the chopped
+average is the fine residual and each phase sits within half a coarse step
+of it. The blocks of the chopped mode are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 60
+
+   * - Block
+     - Content
+   * - chopper (ip/chopper.spice)
+     - Four CMOS pass pairs (24 um PMOS on wells tied to the gate side,
+       4 um NMOS) and a two-inverter driver. Used twice, as CH1 and CH2.
+       Schematic with estimated wire loads.
+   * - finedac (ip/finedac.spice)
+     - Four unit fingers on vbdac give 4·Iu, which an M-2M ladder of 1 um x
+       20 um units divides into six steered bits and a half cell. The
+       remaining half LSB is chopped away on trimp. Schematic with
+       estimated wire loads.
+   * - ota
+     - Brings out the mirror's gate line (mirror) and M6's gate with Rz
+       (drive), which CH2 joins to trimp and trimn. Redrawn with the two
+       pins.
+
+With phase low and the fine code at 100000 the buffer is the default mode of
+the previous sections, with both choppers in the loop. Their capacitance
+costs phase margin, most of it behind S_fb on inn, and the switches are
+sized for it rather than for resistance. At slow, 1.08 V the choppers read
+368 Ohm on the signal (CH1, 0.7 V) and 0.93 kOhm at the trim nodes' 0.6 V
+(CH2), above the 300 Ohm planned for CH2's pole, which stands in the pending
+list (chopper_block, schematic).
+
+12.2 Sequence
+~~~~~~~~~~~~~
+
+chop is sampled at an accepted cal edge only. Reset release always runs the
+default calibration, and a cal edge with chop low returns to the default
+mode with the fine code at 100000. A cal edge with chop high runs three
+searches, given in the following table, and done then rises and the phase
+toggles on every rising edge until the next accepted cal edge or reset.
+load is ignored while the buffer chops.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 28 12 30
+
+   * - Search
+     - Chopper while integrating
+     - Periods a bit
+     - Nulls
+   * - Coarse, 6 bits
+     - phase 0
+     - 2
+     - X + E
+   * - Fine, bits 5 to 3
+     - phases 0, 1, 1, 0
+     - 5
+     - E, the average of the two phases
+   * - Fine, bits 2 to 0
+     - phases 0, 1, 1, 0 three times
+     - 13
+     - E, with the latch term and noise divided further
+   * - Coarse again, 6 bits
+     - phase 0
+     - 2
+     - X with the fine code in place
+
+The phase is low whenever the loop is closed and when the latch fires, and
+it holds for one period after an accepted cal edge, because done and the
+fine code change on that edge and a gate of the fine DAC would otherwise see
+two inputs move at once. Done rises 82.5 to 83.5 periods after the cal edge
+(logic bench, RTL), 83.0 periods on the transistors. chop must be high no
+later than cal rises. The sequence is drawn in the following sketch.
+
+.. code-block:: text
+
+   cal      __|~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+   chop     ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+   done     ~~~~~|___________________________________________|~~~~~~
+   search        | coarse  | fine 5..3 | fine 2..0 | coarse  |
+                 | 12      | 15        | 39        | 12      | periods
+   phase    _____________|~|_|~|_ ...    ____________|~~|__|~~|__|~~
+                              0110 windows             1 MHz, after done
+
+12.3 Results
+~~~~~~~~~~~~
+
+The chopped bench (benches/chopped.sp) runs the whole buffer from power-up
+through the default calibration, a cal edge with chop high and the chopped
+sequence, to 4 us of chopped operation with vin at 0.8 V. The chopped
+residual is the average of out - vin over whole chopping periods, the ripple
+half the difference of the two phases' means, and the settling the time for
+out to come within 0.1 mV of its phase value after each chop edge, over the
+last three periods. The results of the sign-off run are given in the
+following table (nominal devices and the rows' two draws at each corner).
+The OTA, trim DAC, latch, switches and bias are extracted, and the choppers
+and the fine DAC are schematics with their wire loads.
+
+CHOPPED_TABLE
+
+The output over the last three chopping periods at tt is shown in the
+following figure (chopped, nominal devices).
+
+.. image:: chopped.png
+
+12.4 E over the draws
+~~~~~~~~~~~~~~~~~~~~~
+
+The chop_offset bench takes an operating point of the follower in each
+phase at the reset codes (coarse 100000 with th low, fine 100000), so that X
+is half the difference of the two offsets and E their mean. It also moves the
+fine code to 000000 and 111111 in both phases, which gives the fine reach
+from the reset code. The fine span must cover 1.5 times |E|, so the ratio
+1.5·|E| over the least reach must stay below 1. The figures over eight draws
+at every corner and crossing are given in the following table (``make
+chop-offset``, every block extracted but the choppers and the fine DAC).
+
+CHOP_OFFSET_TABLE
+
+E moves little between draws, because the draws' mismatch sits in the pair
+and the mirror, which the choppers reverse. Six bits with an LSB of Iu/16
+cover it at every corner and crossing, so the bit count of the plan stands.
+
+12.5 Fine DAC
+~~~~~~~~~~~~~
+
+The fine DAC's steps in the buffer are read by the fine_step bench, which
+averages the follower's offset over both phases at codes 000000, 111111 and
+each bit alone, with the half cell on either side. The results are given in
+the following table (fine_step, nominal devices, sign-off run's netlists).
+
+FINE_TABLE
+
+The ladder's gates and nodes settle within the 6 us reset: 6 us after
+power-up the follower's offset is within 4.5 uV of its final value at tt
+(review/power_up.sp). At the hot low-supply crossings the ladder's legs are
+not pinched off at the lowest trim level (finedac_block), so the division
+there leans on the trim nodes sitting together, and the pending list holds
+it.
+
+12.6 Noise
+~~~~~~~~~~
+
+ngspice has no periodic noise analysis, so the chopped input noise is an
+estimate from .noise. The noise bench reads each device's input-referred
+noise over 2 kHz about 100 kHz and about 1 MHz. The devices that the
+choppers reverse (the OTA's devices on trimp and trimn, the coarse DAC and
+the choppers' switches) are counted at 1 MHz, where chopping moves their
+flicker noise, and every other device at 100 kHz. The estimate is given in
+the following table beside the unchopped figure (noise, sign-off run).
+
+NOISE_TABLE
+
+13. Open items
 --------------
 
 The following items stand open in the pending list, which CI prints.

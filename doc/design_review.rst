@@ -1053,3 +1053,105 @@ in the following table with the run that covers each.
      - low
      - The window closes 20 ns before the step.
      - calibrate, every run of the sign-off.
+
+9. Cases of the chopped mode
+----------------------------
+
+The chopped input stage (datasheet, section 12) was reviewed before design by
+one reviewer with the specification, the plan and the built project, who
+worked the cases by hand and in short scripts. Its five faults, numbered 21
+to 25 in section 5 of that review, are cases 38 to 42 below, and the plan
+carried their fixes before design. Cases 43 to 46 were found while the mode
+was built. Every run named here simulates the OTA, trim DAC, latch,
+switches and bias from their extracted layouts and the choppers and the fine
+DAC as schematics, unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - 38
+     - The open integrator leaks through the OTA's finite gain, so the
+       fine integration order 0, 1, 0, 1 nulls the average with an error of
+       about 70 uV at tt for 1 mV between the phases.
+     - high
+     - Every fine integration runs 0, 1, 1, 0.
+     - ``make chop-order``: the same draws at tt calibrated with 0, 1, 1, 0
+       and, on a patched copy (review/order_1001.patch), with 1, 0, 0, 1.
+       ORDER_RESULT
+   * - 39
+     - Over a four-period window the decision noise is about 10 uV rms at
+       ss, 1.08 V, 125 C, 34 uV at 3.5 sigma against 20 uV.
+     - high
+     - Bits 2 to 0 integrate over twelve periods (6 us).
+     - The chopped residual over the draws (datasheet, section 12.3) and
+       the decision noise of the chopped windows from .noise, an estimate
+       with the chopped devices taken at 1 MHz (noise bench, 3.5 sigma):
+       NOISE_RESULT
+   * - 40
+     - Fine units built as stacks of the coarse finger put up to 1,040
+       fingers on vbdac, whose gate line would then settle in about 40 us.
+     - high
+     - One source of four unit fingers, divided by an M-2M ladder.
+     - The fine DAC puts four fingers on vbdac. ``make reset-late``:
+       RESET_RESULT
+       The fine DAC's own bias settles within the reset (case 44).
+   * - 41
+     - A fine half cell switched by done alone is chopped, averages to
+       zero, and leaves the fine error between -1 and 0 LSB.
+     - medium
+     - Half cell on done XOR phase.
+     - Logic bench: the levels of every fine gate and of the half cell in
+       both phases after done (3,696 checks in phase 0, 3,738 in phase 1),
+       and 252 cases with E either side of every fine code boundary. The
+       planted fault sar_fine_unchopped, fine gates without the XOR, gives
+       311,267 failures.
+   * - 42
+     - A chopped sequence started at reset release raises done after about
+       81 periods, against the 16 of the done row.
+     - medium
+     - chop is taken at an accepted cal edge only.
+     - Logic bench: 21 cases with chop high at reset release, each a default
+       search with done 13.5 to 14.5 periods after release and phase low.
+       On the transistors the chopped bench holds chop high from power-up
+       and the default search still ends 14.0 periods after release.
+   * - 43
+     - The choppers' capacitance on inn and on the first-stage nodes cost
+       far more phase margin than planned: with 96 um switches, sized for
+       CH2's 300 Ohm, the follower kept 49.3 deg at slow_cold_bcs_high.
+     - high
+     - 24 um PMOS switches: 56.6 deg there. CH2 then reads 0.93 kOhm at the
+       slow corner's trim level, and the 300 Ohm target stands in the
+       pending list.
+     - loopgain at every corner of the sign-off (datasheet, section 4), and
+       chopper_block at slow (review/review.toml).
+   * - 44
+     - The first fine DAC's ladder gates and nodes settled over tens of
+       microseconds after power-up, so the default search ran on a moving
+       offset (0.1 mV).
+     - high
+     - Smaller ladder units and bias branches at 16 Iu and 32 Iu.
+     - review/power_up.sp at tt: the offset is 84 uV from its final value
+       4 us after power-up, 4.5 uV at 6 us and 0.2 uV at 8 us.
+   * - 45
+     - ngspice's co-simulation shim carries 32 bits a vector, and the SAR's
+       output vector grew to 33 bits, which moved every output down one bit.
+     - high
+     - The wrapper leaves out the code readback, which equals the trim code
+       (27 bits).
+     - calibrate and chopped, every run: the reset code reads 100000 and
+       the codes match the logic bench's model.
+   * - 46
+     - A chopper switch driven by the wrong phase would join a first-stage
+       node to both of CH2's outputs in one phase.
+     - medium
+     - None needed in the design. The planted fault ch2_gate_phase drives
+       the NMOS of one switch from the other phase's gate line.
+     - fine_span_cover (chop_offset): the fault takes the ratio from 0.87
+       to 1.24 at fast, where it fails.
+

@@ -382,12 +382,51 @@ def recalibration(spec):
     return fig
 
 
+CHOP_RUN     = "tt"
+CHOP_SHOWN_S = 3.2e-6     # the end of the record, about three chopping periods
+CHOP_SPAN_MV = 1.0
+
+
+def chopped(spec):
+    folder = require(spec / "chopped" / CHOP_RUN)
+    figures = read_figures(folder / "post.log")
+    average_uv = figure(figures, "chopped_signed_uv", folder / "post.log")
+    ripple_mv = figure(figures, "ripple_mv", folder / "post.log")
+    plot = load_plot(folder / "chopped.raw")
+    time = plot.scale
+    half = value_at(time, plot["v(vdd)"], time[-1]) / 2
+    keep = time >= time[-1] - CHOP_SHOWN_S
+    microseconds = (time[keep] - time[keep][0]) * 1e6
+    error_mv = np.clip((plot["v(out)"] - plot["v(vin)"])[keep] * 1e3, -CHOP_SPAN_MV, CHOP_SPAN_MV)
+    phase = (plot["v(phase)"][keep] > half).astype(int)
+
+    fig, axes = new_figure(2, [3, 1])
+    out_axis, phase_axis = axes[:, 0]
+    out_axis.plot(microseconds, error_mv, color="tab:blue", linewidth=0.8,
+                  label=f"out - vin, clipped to {CHOP_SPAN_MV:g} mV at the edges")
+    out_axis.axhline(average_uv * 1e-3, color="tab:red", linestyle="--", linewidth=0.9,
+                     label=f"average over whole periods, {average_uv:.1f} uV")
+    out_axis.set_ylim(-CHOP_SPAN_MV * 1.05, CHOP_SPAN_MV * 1.4)
+    out_axis.set_ylabel("out - vin (mV)")
+    out_axis.legend(loc="upper left", ncol=2)
+    out_axis.set_title(f"ripple {ripple_mv:.3f} mV", fontsize=7, loc="right")
+    phase_axis.step(microseconds, phase, where="post", color="tab:purple")
+    phase_axis.set_yticks([0, 1])
+    phase_axis.set_ylabel("phase")
+    phase_axis.set_xlabel("time in chopped operation (us)")
+    footnote(fig, f"chopped at {corner_conditions(folder)}, nominal devices, vin 0.8 V, "
+                  f"{netlist_state(folder)}")
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    return fig
+
+
 PLOTS = [
     ("loop_gain.png",      loop_gain),
     ("calibration.png",    calibration),
     ("offset_trim.png",    offset_trim),
     ("model_residual.png", model_residual),
     ("recalibration.png",  recalibration),
+    ("chopped.png",        chopped),
 ]
 
 
