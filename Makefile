@@ -286,8 +286,8 @@ chop-order: $(SAR_SO) $(GDS) $(PYENV)
 	    signoff sim $(CONFIG) chopped --corner tt --samples 2 -j 3 --out run > run.log 2>&1
 	@status=0; for draw in nominal _sample_1 _sample_2; do \
 	    suffix=$${draw#nominal}; \
-	    first=$$(grep -h '^fine_code' build/review/order_0110/spec/chopped/tt$$suffix/run.log); \
-	    second=$$(grep -h '^fine_code' build/review/order_1001/run/spec/chopped/tt$$suffix/run.log); \
+	    first=$$(grep -h '^fine_code' build/review/order_0110/spec/chopped/tt$$suffix/post.log); \
+	    second=$$(grep -h '^fine_code' build/review/order_1001/run/spec/chopped/tt$$suffix/post.log); \
 	    echo "tt$$suffix: order 0110 $$first, order 1001 $$second"; \
 	    [ -n "$$first" ] && [ -n "$$second" ] || status=1; \
 	done; exit $$status

@@ -404,9 +404,9 @@ trim DAC's lift and the latch were changed and not repeated since). With the sig
 6 us it is 14.0 periods at every corner (calibrate, extracted). rst_n must be
 held low for at least 5 us after vdd and iref have reached their final values,
 because the DAC's gate line charges from a 6.7 uA branch. The calibrate deck
-ramps both over 1 us and releases reset at 6 us. Released at 20 us instead,
-the nominal part and two mismatch draws end on the same codes (``make
-reset-late``, tt, run with the previous trim DAC and latch), and vbdac moves by less than 1 mV after release
+ramps both over 1 us and releases reset at 6 us. Released at 20 us or
+60 us instead, the nominal part and two mismatch draws end on the same codes
+(``make reset-late``, tt), and vbdac moves by less than 1 mV after release
 (vbdac_drift_mv of calibrate, 0.73 mV at most in the sign-off run). A calibration at tt is shown
 in the following figure (calibrate, nominal devices, extracted).
 
@@ -985,7 +985,7 @@ of it. The blocks of the chopped mode are listed in the following table.
    * - Block
      - Content
    * - chopper (ip/chopper.spice)
-     - Four CMOS pass pairs (24 um PMOS on wells tied to the gate side,
+     - Four CMOS pass pairs (24 um PMOS on wells tied to their c or d side,
        4 um NMOS) and a two-inverter driver. Used twice, as CH1 and CH2.
        Schematic with estimated wire loads.
    * - finedac (ip/finedac.spice)
@@ -1072,7 +1072,100 @@ following table (nominal devices and the rows' two draws at each corner).
 The OTA, trim DAC, latch, switches and bias are extracted, and the choppers
 and the fine DAC are schematics with their wire loads.
 
-CHOPPED_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 14 12 18 12 14 12
+
+   * - Corner
+     - Part
+     - Chopped residual (uV)
+     - Ripple (mV)
+     - Phase 0 / phase 1 (mV)
+     - Settling (ns)
+     - Coarse, fine code
+     - Supply (uA)
+   * - tt
+     - nominal
+     - 2.1
+     - 0.172
+     - -0.170 / 0.174
+     - 10.9
+     - 31, 24
+     - 288.9
+   * - tt
+     - draw 1
+     - 20.3
+     - 0.028
+     - 0.049 / -0.008
+     - 11.0
+     - 32, 24
+     - 288.9
+   * - tt
+     - draw 2
+     - 14.1
+     - 0.001
+     - 0.013 / 0.015
+     - 10.9
+     - 30, 25
+     - 288.6
+   * - slow
+     - nominal
+     - -7.5
+     - 0.140
+     - -0.147 / 0.132
+     - 20.6
+     - 31, 36
+     - 287.9
+   * - slow
+     - draw 1
+     - -10.0
+     - 0.061
+     - 0.051 / -0.071
+     - 19.9
+     - 32, 35
+     - 287.9
+   * - slow
+     - draw 2
+     - 5.3
+     - 0.024
+     - 0.029 / -0.018
+     - 20.3
+     - 30, 38
+     - 287.6
+   * - fast
+     - nominal
+     - 27.1
+     - 0.239
+     - -0.212 / 0.266
+     - 35.5
+     - 31, 13
+     - 289.4
+   * - fast
+     - draw 1
+     - 11.1
+     - 0.064
+     - -0.053 / 0.075
+     - 31.7
+     - 32, 12
+     - 289.4
+   * - fast
+     - draw 2
+     - 43.0
+     - 0.066
+     - -0.023 / 0.109
+     - 35.4
+     - 30, 14
+     - 289.2
+
+Every run meets the chopped rows: the residual is at most 43.0 uV against
+100 uV, the ripple at most 0.239 mV against 1.0 mV, the settling at most
+35.5 ns against 200 ns, and done rises 83.0 periods after the cal edge in
+every run, against 84. The draws at tt and fast are not in CI's runs and come
+from ``make chopped-draws``, which gives the same figures as the sign-off run
+that had them. A nominal run at slow took 5 min 40 s of wall time with the
+other runs on eight cores (make chop-cpu gives its CPU time, CHOP_CPU). The
+supply current while chopping is 0.3 uA to 0.8 uA above the default mode's,
+from the choppers' and the fine gates' drivers.
 
 The output over the last three chopping periods at tt is shown in the
 following figure (chopped, nominal devices).
@@ -1091,7 +1184,69 @@ from the reset code. The fine span must cover 1.5 times |E|, so the ratio
 at every corner and crossing are given in the following table (``make
 chop-offset``, every block extracted but the choppers and the fine DAC).
 
-CHOP_OFFSET_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 18 12 14 12
+
+   * - Corner
+     - E, nominal (mV)
+     - E over 8 draws (mV)
+     - Largest abs(X) (mV)
+     - Least reach (mV)
+     - 1.5 abs(E) over reach
+   * - tt
+     - 0.227
+     - 0.195 to 0.254
+     - 2.97
+     - 0.94
+     - 0.40
+   * - slow
+     - -0.125
+     - -0.156 to -0.097
+     - 2.96
+     - 0.77
+     - 0.30
+   * - fast
+     - 0.736
+     - 0.698 to 0.767
+     - 3.00
+     - 1.22
+     - 0.92
+   * - ss, 1.08 V, 125 C
+     - 0.407
+     - 0.369 to 0.443
+     - 3.02
+     - 1.20
+     - 0.54
+   * - ff, 1.08 V, 125 C
+     - 0.647
+     - 0.604 to 0.683
+     - 3.01
+     - 1.18
+     - 0.85
+   * - ss, 1.08 V, -40 C, bcs passives
+     - -0.125
+     - -0.156 to -0.097
+     - 2.96
+     - 0.77
+     - 0.30
+   * - slow_cold_bcs_high
+     - 0.055
+     - 0.028 to 0.079
+     - 2.96
+     - 0.82
+     - 0.14
+   * - fast_hot_wcs
+     - 0.736
+     - 0.698 to 0.767
+     - 3.00
+     - 1.22
+     - 0.92
+
+The largest abs(E) is 0.767 mV at fast and fast_hot_wcs, where the reach of
+1.22 mV leaves the ratio at 0.92. X reaches 3 mV in the draws, which the
+coarse search nulls. The fine_span_cover rows hold the nominal part at every
+corner and the eight draws at the locked corners in CI.
 
 E moves little between draws, because the draws' mismatch sits in the pair
 and the mirror, which the choppers reverse. Six bits with an LSB of Iu/16
@@ -1105,7 +1260,46 @@ averages the follower's offset over both phases at codes 000000, 111111 and
 each bit alone, with the half cell on either side. The results are given in
 the following table (fine_step, nominal devices, sign-off run's netlists).
 
-FINE_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 14 14 14 12 16
+
+   * - Corner
+     - LSB (uV)
+     - Bit 0 (LSB)
+     - Bit 5 (LSB)
+     - Half cell (LSB)
+     - DNL (LSB)
+     - LSB over Iu/16, block bench
+   * - tt
+     - 31.5
+     - 0.96
+     - 32.09
+     - 0.46
+     - 0.17
+     - 1.00
+   * - slow
+     - 25.9
+     - 0.99
+     - 31.98
+     - 0.49
+     - 0.05
+     - 0.97
+   * - fast
+     - 40.9
+     - 0.95
+     - 32.13
+     - 0.45
+     - 0.26
+     - 1.02
+
+The DNL is the worst of the six carries, against the array's own mean LSB.
+Over eight draws the block bench (finedac_block, trim nodes held at the
+buffer's levels) gives at most 0.50 LSB at slow, where the 4·Iu source keeps
+at least 43 mV over saturation in every draw. At tt it keeps 33 mV with
+nominal devices. The LSB is 40.9 uV at fast, just above the 40 uV of the plan's
+budget, and the DNL above its 0.25 LSB at fast and in some draws, which the
+pending list holds. The block puts four fingers on vbdac and has 76 devices.
 
 The ladder's gates and nodes settle within the 6 us reset: 6 us after
 power-up the follower's offset is within 4.5 uV of its final value at tt
@@ -1125,7 +1319,59 @@ the choppers' switches) are counted at 1 MHz, where chopping moves their
 flicker noise, and every other device at 100 kHz. The estimate is given in
 the following table beside the unchopped figure (noise, sign-off run).
 
-NOISE_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 22 22
+
+   * - Corner
+     - Unchopped (nV/rtHz)
+     - Chopped (nV/rtHz)
+     - Decision noise over 2 us, 3.5 sigma (uV)
+     - Decision noise over 6 us, 3.5 sigma (uV)
+   * - tt
+     - 36.2
+     - 20.5
+     - 35.9
+     - 20.7
+   * - slow
+     - 31.4
+     - 17.3
+     - 30.2
+     - 17.5
+   * - fast
+     - 44.3
+     - 26.2
+     - 45.9
+     - 26.5
+   * - slow_cold_bcs_high
+     - 31.4
+     - 17.4
+     - 30.5
+     - 17.6
+   * - fast_hot_wcs
+     - 44.3
+     - 26.2
+     - 45.9
+     - 26.5
+   * - ss, 1.08 V, 125 C
+     - 47.7
+     - 27.6
+     - 48.3
+     - 27.9
+   * - ff, 1.08 V, 125 C
+     - 44.3
+     - 26.2
+     - 45.8
+     - 26.5
+
+The two 1.08 V, 125 C rows come from ``signoff sim review/review.toml noise``
+at slow_hot and fast_low_hot. The chopped estimate meets the 25 nV/rtHz of the stretch row at tt and slow
+and misses it at fast and at 1.08 V, 125 C (up to 27.6 nV/rtHz), where the
+pair's and the mirror's white noise remain. The decision noise is the chopped density over the square root
+of twice the window, at 3.5 sigma, for the fine bits 5 to 3 (2 us) and 2 to 0
+(6 us). It is up to 27.9 uV for the last bits (ss, 1.08 V, 125 C), against the
+20 uV of the plan's budget, and the chopped residual rows hold, but the transient benches
+carry no device noise, so it is an estimate that no run checks.
 
 13. Open items
 --------------

@@ -1064,7 +1064,12 @@ to 25 in section 5 of that review, are cases 38 to 42 below, and the plan
 carried their fixes before design. Cases 43 to 46 were found while the mode
 was built. Every run named here simulates the OTA, trim DAC, latch,
 switches and bias from their extracted layouts and the choppers and the fine
-DAC as schematics, unless it says otherwise.
+DAC as schematics, unless it says otherwise. With both choppers in phase 0
+the default mode was run at every corner of the sign-off, its two added
+corners and its 1.08 V, 125 C rows (datasheet, section 4), and every row
+that it met before is met again. ``make crossings`` (the block benches and
+the buffer's benches at the six crossings of review/review.toml) was not
+repeated with the choppers.
 
 .. list-table::
    :header-rows: 1
@@ -1083,7 +1088,9 @@ DAC as schematics, unless it says otherwise.
      - Every fine integration runs 0, 1, 1, 0.
      - ``make chop-order``: the same draws at tt calibrated with 0, 1, 1, 0
        and, on a patched copy (review/order_1001.patch), with 1, 0, 0, 1.
-       ORDER_RESULT
+       Fine codes 24 and 24 (nominal), 24 and 23 (draw 1), 25 and 25
+       (draw 2), within 1 LSB, and chopped residuals of 2.1 uV, 20.3 uV
+       against -3.8 uV, and 14.1 uV.
    * - 39
      - Over a four-period window the decision noise is about 10 uV rms at
        ss, 1.08 V, 125 C, 34 uV at 3.5 sigma against 20 uV.
@@ -1092,14 +1099,23 @@ DAC as schematics, unless it says otherwise.
      - The chopped residual over the draws (datasheet, section 12.3) and
        the decision noise of the chopped windows from .noise, an estimate
        with the chopped devices taken at 1 MHz (noise bench, 3.5 sigma):
-       NOISE_RESULT
+       27.9 uV at ss, 1.08 V, 125 C and 26.5 uV at ff, 1.08 V, 125 C over
+       the 6 us windows (``signoff sim review/review.toml noise`` at
+       slow_hot and fast_low_hot), 20.7 uV to 26.5 uV at the locked corners,
+       against the 20 uV of the budget. The chopped residual of the nominal
+       part and two draws at each locked corner is at most 43.0 uV (fast,
+       draw 2). The transient carries no device noise, so the noise term is
+       an estimate that no run checks, and the budget's 20 uV is exceeded
+       by up to 8 uV.
    * - 40
      - Fine units built as stacks of the coarse finger put up to 1,040
        fingers on vbdac, whose gate line would then settle in about 40 us.
      - high
      - One source of four unit fingers, divided by an M-2M ladder.
      - The fine DAC puts four fingers on vbdac. ``make reset-late``:
-       RESET_RESULT
+       the nominal part and two draws at tt released at 6 us, 20 us and
+       60 us end on the same codes (31, 31 and 29), and vbdac moves by at
+       most 0.57 mV after release.
        The fine DAC's own bias settles within the reset (case 44).
    * - 41
      - A fine half cell switched by done alone is chopped, averages to
