@@ -400,7 +400,7 @@ depends on where in the period reset is released. It lies between 13.5 and
 14.5 periods over seven release phases (logic bench, RTL), and the transistors
 give 13.52 to 14.48 periods over four phases, with code 31 at each (``make
 release-phase``, tt, nominal part, OTA and trim DAC extracted, run before the
-trim DAC's lift and the latch were changed and not repeated since). With the sign-off's release at
+trim DAC's lift, the latch and the choppers were changed and not repeated since). With the sign-off's release at
 6 us it is 14.0 periods at every corner (calibrate, extracted). rst_n must be
 held low for at least 5 us after vdd and iref have reached their final values,
 because the DAC's gate line charges from a 6.7 uA branch. The calibrate deck
@@ -544,7 +544,7 @@ transistors by the recal bench of the sign-off run. It takes one mismatch
 draw a corner (seed 1, the draw of the calibrate bench's first sample),
 calibrates it at 27 C, loads that code at release at the corner's own
 temperature and supply, reads the offset in normal mode, raises cal and reads
-the residual after the new search (vin and vcm at 0.8 V, every block
+the residual after the new search (vin and vcm at 0.8 V, the drawn blocks
 extracted). The drift is the offset with the loaded code less the residual
 at 27 C. The model's drift applies the model's equation to the same draw
 (its own trim steps at 27 C from trim_step, scaled by the nominal step
@@ -633,7 +633,7 @@ range is low.
 The trim step is 2·Iu/gm1, and Iu is mirrored from the reference, so the step
 follows 1/gm1. The step (the full-scale change over 63) and the span from
 the reset code are given in the following table (trim_step, nominal devices,
-every block extracted, the model bench's block runs of the sign-off run at tt
+the drawn blocks extracted, the model bench's block runs of the sign-off run at tt
 and slow, of ``make model CORNER=fast`` and of ``make model-hot``).
 
 .. list-table::
@@ -651,13 +651,13 @@ and slow, of ``make model CORNER=fast`` and of ``make model-hot``).
      - -13.7 mV to +13.3 mV
    * - fast
      - 0.640 mV
-     - -20.5 mV to +19.9 mV
+     - -20.5 mV to +19.8 mV
    * - ss, 1.08 V, 125 C
      - 0.639 mV
      - -20.4 mV to +19.8 mV
    * - ff, 1.08 V, 125 C
      - 0.622 mV
-     - -19.9 mV to +19.3 mV
+     - -19.9 mV to +19.2 mV
 
 8. Yield and drift
 ------------------
@@ -667,7 +667,7 @@ offset, the DAC's bit steps, the latch's trip point and the decision noise
 taken from block runs at that corner (design review, section 5). Every part
 runs the SAR search, with the latch term divided by the integration gain, and
 its residual is read with the half-unit cell switched. The results are given
-in the following table (model bench, block runs with every block extracted:
+in the following table (model bench, block runs with the drawn blocks extracted:
 the sign-off run at tt and slow, ``make model CORNER=fast`` and
 ``make model-hot``). The latch term is the latch's trip point over 1 + G,
 given at the 99.9 % point and at the worst of the 10,000 parts.
@@ -695,22 +695,22 @@ given at the 99.9 % point and at the worst of the 10,000 parts.
      - 0.090 / 0.108
    * - fast
      - 0.640
-     - 100.1
+     - 99.7
      - 100.00 %
-     - 0.486 / 0.546
-     - 0.175 / 0.213
+     - 0.423 / 0.453
+     - 0.100 / 0.120
    * - ss, 1.08 V, 125 C
      - 0.639
-     - 76.9
+     - 76.3
      - 100.00 %
-     - 0.505 / 0.618
-     - 0.228 / 0.270
+     - 0.469 / 0.500
+     - 0.151 / 0.177
    * - ff, 1.08 V, 125 C
      - 0.622
-     - 91.1
+     - 90.4
      - 100.00 %
-     - 0.490 / 0.566
-     - 0.207 / 0.253
+     - 0.447 / 0.495
+     - 0.133 / 0.162
 
 A part trimmed at 27 C drifts because the correction scales with 1/gm1 while
 the VT mismatch does not. The step grows from 0.51 mV at 27 C to about
@@ -1383,9 +1383,9 @@ The following items stand open in the pending list, which CI prints.
   1.08 V, M6 and the input pair run out of headroom there. Thirty-three
   attempts are recorded in section 4 of the design review, and both rows
   are recorded as out of reach.
-- The input noise is 44.0 nV/rtHz at fast against the stretch limit of
-  25 nV/rtHz.
-- The drift after a trim at 27 C is 1.79 mV at 125 C for the 99.9 % point,
+- The input noise is 44.3 nV/rtHz at fast against the stretch limit of
+  25 nV/rtHz, and the chopped estimate 26.2 nV/rtHz there.
+- The drift after a trim at 27 C is 1.53 mV at 125 C for the 99.9 % point,
   against the stretch limit of 1.5 mV.
 - Rz is 4.6/gm6 rather than near 1/gm6, because the route loads and the drawn
   layout's capacitance on the first-stage output need the zero well below
@@ -1393,6 +1393,17 @@ The following items stand open in the pending list, which CI prints.
 - The trim step is 0.5 mV at tt only (0.429 mV at slow, 0.640 mV at fast).
 - The DAC's unit current sigma (1.12 % to 1.65 %) exceeds its 1 % budget,
   with every unit saturated. The residual is met regardless.
+- CH2 reads 0.93 kOhm at the slow corner's trim level against the 300 Ohm
+  planned, because one chopper serves CH1 and CH2 and wider switches cost
+  phase margin. The follower keeps 56.5 deg at slow_cold_bcs_high, above the
+  55 deg limit and below the plan's 60 deg with both choppers.
+- The fine DAC's DNL (0.26 LSB at fast, up to 0.50 LSB over draws at slow)
+  and LSB at fast (40.9 uV) exceed their budget terms, its ladder is not
+  pinched off at 1.08 V, 125 C, and the decision noise of the last fine bits
+  is estimated at up to 27.9 uV against 20 uV. The chopped rows are met.
+- The chopper and the fine DAC are not drawn yet, the chopped rows do not
+  run at the crossings, the drift of the chopped average from a trim at
+  27 C is not run, and the model has no chopped mode.
 - The routed SAR is checked by the router but not by the kit's KLayout deck.
 - No script of the project measures LU.b and the wide-metal spacing rules,
   which the kit's deck checks in every sign-off run.

@@ -1036,7 +1036,8 @@ in the following table with the run that covers each.
      - code_in must be steady from before load rises until the code is
        taken (datasheet, section 6), and its wire is bounded to 10 ns in
        the flow's constraints.
-     - Flow: every path from code_in timed (setup slack 8.92 ns at slow).
+     - Flow: every path from code_in timed (setup slack 9.04 ns at slow
+       in the flow run of the SAR with the chopped sequence).
    * - 36
      - A part whose raw offset lies beyond the span ends at 000000 or
        111111 with a large residual, and nothing tells the controller.
@@ -1141,7 +1142,7 @@ repeated with the choppers.
        far more phase margin than planned: with 96 um switches, sized for
        CH2's 300 Ohm, the follower kept 49.3 deg at slow_cold_bcs_high.
      - high
-     - 24 um PMOS switches: 56.6 deg there. CH2 then reads 0.93 kOhm at the
+     - 24 um PMOS switches: 56.5 deg there. CH2 then reads 0.93 kOhm at the
        slow corner's trim level, and the 300 Ohm target stands in the
        pending list.
      - loopgain at every corner of the sign-off (datasheet, section 4), and

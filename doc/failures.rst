@@ -153,7 +153,8 @@ corner, and the crossing corners are those of review/review.toml.
    36.7 mV over eight draws (oppoint, schematic), and the phase margin at
    slow_cold_bcs_high reads 64.1 deg against 64.5 deg before (loopgain,
    nominal, OTA and DAC extracted), from the larger drain capacitance on the
-   trim nodes. The sign-off run with every block extracted gives 63.9 deg.
+   trim nodes. The sign-off run with every block extracted gave 63.9 deg,
+   and 56.5 deg once the choppers were added (8.1).
 
 2.7 Lift that grows faster than the unit edge
    Lengthening the lift raised the hot drains almost twice as much as the
@@ -414,7 +415,7 @@ corner, and the crossing corners are those of review/review.toml.
    the switches' capacitance on inn and on the first-stage nodes costs more
    than their resistance saves. Shorting one chopper at a time (schematic,
    24u switches) put 4.4 deg on CH1 and 2.5 deg on CH2. The switches are now
-   24u PMOS and 4u NMOS, which gives 56.6 deg there. CH2 then reads
+   24u PMOS and 4u NMOS, which gives 56.5 deg there. CH2 then reads
    0.93 kOhm at 0.6 V at slow, and the 300 Ohm target stands in the pending
    list.
 

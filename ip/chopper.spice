@@ -11,7 +11,7 @@
 * there, above the 300 Ohm planned for its pole, because wider switches cost
 * more phase margin through their capacitance on inn and the first-stage nodes
 * than their resistance saves: 96u held CH2 at 250 Ohm and left the follower
-* 49 deg at ss, 1.32 V, -40 C with the fast corner's passives, 24u leaves 57.
+* 49 deg at ss, 1.32 V, -40 C with the fast corner's passives, 24u leaves 56.5.
 * The NMOS adds conduction at the fast corner's low trim levels and is kept
 * small for its junctions. The inner diffusion faces c and d.
 xp_ac    a       phase_buf c       c    sg13_lv_pmos w=24u   l=0.13u ng=2   as=8.16p    ad=4.56p    ps=49.36u  pd=24.76u

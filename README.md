@@ -49,7 +49,7 @@ The SAR is placed and routed by the kit's OpenROAD flow (`flow/run.sh`, picture 
 
 The blocks are placed as the top level will be, and `ip/core.spice` loads every net between them with the capacitance of its route (0.1 fF/um of Metal3, 10 fF to 20 fF a net). The floorplan and the route lengths are given in section 10 of the datasheet.
 
-The main figures of the OTA at typical are given in the following table (operating point at tt on the schematic for gm1 and gm6, bias_block of `signoff/bias.toml` for the DAC branch, and trim_step in the model bench's block run of the sign-off run, every block extracted).
+The main figures of the OTA at typical are given in the following table (operating point at tt on the schematic for gm1 and gm6, bias_block of `signoff/bias.toml` for the DAC branch, and trim_step in the model bench's block run of the sign-off run, the drawn blocks extracted).
 
 | Quantity | Value |
 |---|---|
@@ -120,15 +120,15 @@ Open items, including the parts not built yet, are listed in `signoff/pending`, 
 
 ## 3. Trim step and span
 
-The trim step is 2·Iu/gm1, and Iu is mirrored from the temperature-flat reference, so the step follows 1/gm1. The specification's 0.5 mV steps over ±16 mV hold at typical only. The step and span at each corner are given in the following table (trim_step bench, nominal devices, every block extracted: the model bench's block runs of the sign-off run at tt and slow, of `make model CORNER=fast` and of `make model-hot`). The span is the offset change from the reset code 100000 down to 000000 and up to 111111.
+The trim step is 2·Iu/gm1, and Iu is mirrored from the temperature-flat reference, so the step follows 1/gm1. The specification's 0.5 mV steps over ±16 mV hold at typical only. The step and span at each corner are given in the following table (trim_step bench, nominal devices, the drawn blocks extracted and the choppers and fine DAC from their schematics: the model bench's block runs of the sign-off run at tt and slow, of `make model CORNER=fast` and of `make model-hot`). The span is the offset change from the reset code 100000 down to 000000 and up to 111111.
 
 | Corner | Step | Span |
 |---|---|---|
 | tt | 0.507 mV | -16.2 mV to +15.7 mV |
 | slow | 0.429 mV | -13.7 mV to +13.3 mV |
-| fast | 0.640 mV | -20.5 mV to +19.9 mV |
+| fast | 0.640 mV | -20.5 mV to +19.8 mV |
 | ss, 1.08 V, 125 C | 0.639 mV | -20.4 mV to +19.8 mV |
-| ff, 1.08 V, 125 C | 0.622 mV | -19.9 mV to +19.3 mV |
+| ff, 1.08 V, 125 C | 0.622 mV | -19.9 mV to +19.2 mV |
 
 ## 4. Use
 
