@@ -1172,3 +1172,15 @@ repeated with the choppers.
      - fine_span_cover (chop_offset): the fault takes the ratio from 0.87
        to 1.24 at fast, where it fails.
 
+The fine DAC's bit count was held until E had been measured over the draws
+(``make chop-offset``, an operating point in each phase at the reset codes,
+the nominal part and eight draws at tt, slow, fast and the five crossings of
+review/review.toml). The largest abs(E) is 0.767 mV, at fast and at
+fast_hot_wcs, where the fine DAC reaches 1.224 mV from its reset code, so
+1.5·abs(E) takes 0.92 of the reach. At slow E is -0.097 mV to -0.156 mV
+against a reach of 0.770 mV, and at ss and ff with 1.08 V and 125 C it is
+0.369 mV to 0.443 mV and 0.604 mV to 0.683 mV against 1.20 mV and 1.18 mV.
+E moves by at most 0.08 mV between draws, because the mismatch sits in the
+pair and the mirror, which the choppers reverse. Six bits with an LSB of
+Iu/16 are kept.
+

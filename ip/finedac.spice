@@ -67,7 +67,9 @@ xldb    td      vlad    md      vss  sg13_lv_nmos w=1u   l=20u   as=0.34p   ad=0
 * ---- steering switches -------------------------------------------------------
 * One small size for every bit. The legs are pinched off, so a switch's drop and
 * mismatch do not reach the division, and the gate charge stays near 1.5 fC a
-* trim node. At the highest trim level a switch is close to saturation.
+* trim node. At the highest trim level a switch is close to saturation. At
+* 1.08 V and 125 C the legs are not pinched off at the lowest trim level, and
+* the division there leans on trimp and trimn sitting together.
 * The dump leg's 0.5 LSB goes to trimp through an always-on switch, so its
 * terminal sits with the others. CH2 chops it away as it does the coarse DAC.
 xswp5   trimp   f5_n    t5      vss  sg13_lv_nmos w=0.3u l=0.13u as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
