@@ -1162,8 +1162,10 @@ Every run meets the chopped rows: the residual is at most 43.0 uV against
 35.5 ns against 200 ns, and done rises 83.0 periods after the cal edge in
 every run, against 84. The draws at tt and fast are not in CI's runs and come
 from ``make chopped-draws``, which gives the same figures as the sign-off run
-that had them. A nominal run at slow took 5 min 40 s of wall time with the
-other runs on eight cores (make chop-cpu gives its CPU time, CHOP_CPU). The
+that had them. The first chopped run at slow (nominal devices) took 5 min
+40 s of wall time beside other runs on eight cores, and ``make chop-cpu``
+gives 687 s of CPU time for the nominal part and two draws at slow on one
+core, 3.8 min a run. The
 supply current while chopping is 0.3 uA to 0.8 uA above the default mode's,
 from the choppers' and the fine gates' drivers.
 
