@@ -1067,8 +1067,9 @@ sequence, to 4 us of chopped operation with vin at 0.8 V. The chopped
 residual is the average of out - vin over whole chopping periods, the ripple
 half the difference of the two phases' means, and the settling the time for
 out to come within 0.1 mV of its phase value after each chop edge, over the
-last three periods. The results of the sign-off run are given in the
-following table (nominal devices and the rows' two draws at each corner).
+last three periods. The results are given in the following table: the
+nominal part at each corner and two draws at slow from the sign-off run, and
+two draws at tt and fast from ``make chopped-draws``.
 The OTA, trim DAC, latch, switches and bias are extracted, and the choppers
 and the fine DAC are schematics with their wire loads.
 
@@ -1160,9 +1161,9 @@ and the fine DAC are schematics with their wire loads.
 Every run meets the chopped rows: the residual is at most 43.0 uV against
 100 uV, the ripple at most 0.239 mV against 1.0 mV, the settling at most
 35.5 ns against 200 ns, and done rises 83.0 periods after the cal edge in
-every run, against 84. The draws at tt and fast are not in CI's runs and come
-from ``make chopped-draws``, which gives the same figures as the sign-off run
-that had them. The first chopped run at slow (nominal devices) took 5 min
+every run, against 84. The draws at tt and fast are not in CI's runs, because
+they would take it past 30 minutes. ``make chopped-draws`` gave the same
+figures as an earlier sign-off run of the same netlists that still had them. The first chopped run at slow (nominal devices) took 5 min
 40 s of wall time beside other runs on eight cores, and ``make chop-cpu``
 gives 687 s of CPU time for the nominal part and two draws at slow on one
 core, 3.8 min a run. The
