@@ -288,7 +288,7 @@ and 60.0 dB at fast, and 48.7 dB at ss, 1.08 V, 125 C. The input noise is a
 stretch figure and misses its limit, and so does the drift, at 1.53 mV
 against 1.5 mV. The choppers cost 7.4 deg of phase margin at
 slow_cold_bcs_high, where 1.5 deg remain above the limit, and the fine DAC's
-bias adds 6 uA to the supply current (section 12). The chopped rows are the
+bias and the choppers' drivers add 6 uA to the supply current (section 12). The chopped rows are the
 project's own, for the chopped mode of section 12. Section 13 lists the open
 items.
 

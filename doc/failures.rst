@@ -413,8 +413,9 @@ corner, and the crossing corners are those of review/review.toml.
    With both choppers in the core the follower's phase margin fell from
    63.9 deg to 49.3 deg at slow_cold_bcs_high (loopgain, extracted), because
    the switches' capacitance on inn and on the first-stage nodes costs more
-   than their resistance saves. Shorting one chopper at a time (schematic,
-   24u switches) put 4.4 deg on CH1 and 2.5 deg on CH2. The switches are now
+   than their resistance saves. loopgain on copies of the core with one
+   chopper at a time replaced by shorts (schematic, 24u/8u switches) put
+   4.4 deg on CH1 and 2.5 deg on CH2. The switches are now
    24u PMOS and 4u NMOS, which gives 56.5 deg there. CH2 then reads
    0.93 kOhm at 0.6 V at slow, and the 300 Ohm target stands in the pending
    list.
@@ -447,16 +448,16 @@ corner, and the crossing corners are those of review/review.toml.
    A 1u x 5u PMOS diode and a 4u x 5u output, and an 8u x 4u NMOS diode and
    a 2u x 4u source, gave a fine LSB of 0.55 of Iu/16 at tt. Narrow devices
    of this kit carry less than their W/L says. Every mirror is now built
-   from fingers of one width (ng), and the LSB reads 0.99 of Iu/16 at tt.
+   from fingers of one width (ng), and the LSB reads 1.00 of Iu/16 at tt.
 
 8.6 Fine DAC settling after power-up
    With a 4u x 80u ladder and 2 Iu into its gates the ladder's gate line
    still rose 80 us after power-up, and the buffer's offset moved by up to
-   0.1 mV through the default search (a power-up transient of the
-   follower, scratch deck, tt). The gates charge from 0.2 uA, and the
+   0.1 mV through the default search (power-up transient of the follower,
+   review/power_up.sp, tt). The gates charge from 0.2 uA, and the
    ladder's nodes carry a few nA that must move its channels' charge. The
    ladder units are now 1u x 20u and the bias branches run at 16 Iu and
-   32 Iu, so the offset is within 4 uV of its final value 6 us after
+   32 Iu, so the offset is within 4.5 uV of its final value 6 us after
    power-up. The DNL stayed near 0.2 LSB.
 
 8.7 Settling measure reaching into the next edge

@@ -10,7 +10,7 @@
 * below 400 Ohm over 0.7 V to 0.9 V at slow. CH2 reads about 0.9 kOhm at 0.6 V
 * there, above the 300 Ohm planned for its pole, because wider switches cost
 * more phase margin through their capacitance on inn and the first-stage nodes
-* than their resistance saves: 96u held CH2 at 250 Ohm and left the follower
+* than their resistance saves: 96u held CH2 near 250 Ohm and left the follower
 * 49 deg at ss, 1.32 V, -40 C with the fast corner's passives, 24u leaves 56.5.
 * The NMOS adds conduction at the fast corner's low trim levels and is kept
 * small for its junctions. The inner diffusion faces c and d.
