@@ -1,10 +1,11 @@
-mostly-null chopper_block: chopper on-resistance and charge per phase edge, schematic
+mostly-null chopper_block: CH1 and CH2 on-resistance and charge per phase edge, schematic
 
 * ==============================================================================
-* chopper_block.sp   Chopper path resistance and edge charge
+* chopper_block.sp   Chopper path resistance and edge charge, both blocks
 * ==============================================================================
 
 .include ip/chopper.spice
+.include ip/chopper_trim.spice
 
 .param rs = 1k
 
@@ -16,11 +17,16 @@ vsupply   vdd      0        {vdd}
 vphase    phase    0        dc 0 pulse(0 {vdd} 20n 1n 1n 99n 200n)
 
 * ---- on-resistance: 1 mV from a and b to c and d --------------------------------
-vsa       sa       0        0.8
-vsb       sb       0        0.8
-vsc       sc       0        0.799
-vsd       sd       0        0.799
-xstatic   vdd 0 sa sb sc sd phase  chopper
+vs1a      s1a      0        0.8
+vs1b      s1b      0        0.8
+vs1c      s1c      0        0.799
+vs1d      s1d      0        0.799
+xstatic1  vdd 0 s1a s1b s1c s1d phase  chopper
+vs2a      s2a      0        0.6
+vs2b      s2b      0        0.6
+vs2c      s2c      0        0.599
+vs2d      s2d      0        0.599
+xstatic2  vdd 0 s2a s2b s2c s2d phase  chopper_trim
 
 * ---- CH1 edge charge: inp and inn through 1 kOhm, pair gates on c and d -------
 v1a       hold1a   0        0.8
@@ -42,7 +48,7 @@ r2a       hold2a   a2       {rs}
 r2b       hold2b   b2       {rs}
 cw2a      a2       0        15f
 cw2b      b2       0        15f
-xch2      vdd 0 a2 b2 c2 d2 phase  chopper
+xch2      vdd 0 a2 b2 c2 d2 phase  chopper_trim
 cg2c      c2       0        0.5p
 cg2d      d2       0        0.5p
 
@@ -70,22 +76,22 @@ foreach use 1 2
   foreach level $levels
     let below = $level - 0.001
     set below = "$&below"
-    alter vsa dc = $level
-    alter vsb dc = $level
-    alter vsc dc = $below
-    alter vsd dc = $below
+    alter vs{$use}a dc = $level
+    alter vs{$use}b dc = $level
+    alter vs{$use}c dc = $below
+    alter vs{$use}d dc = $below
 
     alter vphase dc = 0
     op
-    let ron = 0.001 / abs(i(vsc))
+    let ron = 0.001 / abs(i(vs{$use}c))
     set ron_ac = "$&ron"
-    let ron = 0.001 / abs(i(vsd))
+    let ron = 0.001 / abs(i(vs{$use}d))
     set ron_bd = "$&ron"
     alter vphase dc = $supply
     op
-    let ron = 0.001 / abs(i(vsc))
+    let ron = 0.001 / abs(i(vs{$use}c))
     set ron_bc = "$&ron"
-    let ron = 0.001 / abs(i(vsd))
+    let ron = 0.001 / abs(i(vs{$use}d))
     set ron_ad = "$&ron"
 
     let tag = $level * 100

@@ -11,6 +11,7 @@ mostly-null ota_alone: OTA open-loop gain and unity-gain frequency with 2 pF
 .include ip/tgate.spice
 .include ip/latch.spice
 .include ip/chopper.spice
+.include ip/chopper_trim.spice
 
 * ---- supply, reference and inputs --------------------------------------------
 vsupply   vdd      0      {vdd}
@@ -36,7 +37,7 @@ vphase    phase    0      0
 xbias     vdd 0 iref vbn vbdac                                  bias
 xch1      vdd 0 inp inn pair_p pair_n phase                     chopper
 xdut      vdd 0 pair_p pair_n out vbn trimp trimn mirror drive  ota
-xch2      vdd 0 trimp trimn mirror drive phase                  chopper
+xch2      vdd 0 trimp trimn mirror drive phase                  chopper_trim
 xtrim     vdd 0 vbdac t0 t1 t2 t3 t4 t5 th trimp trimn          trimdac
 xs_fb     vdd 0 sense inn close_fb                              tgate
 xlatch    vdd 0 out vcm fire comp                               latch

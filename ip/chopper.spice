@@ -1,19 +1,16 @@
 * ==============================================================================
-* chopper.spice   Double-pole changeover with its own drivers
+* chopper.spice   CMOS changeover for the pair's gates (CH1)
 * ==============================================================================
 .subckt chopper vdd vss a b c d phase
 
 * ---- pass pairs ----
-* The PMOS carries the current. At slow, 1.08 V the trim nodes sit near 0.6 V,
-* where a PMOS on a vdd well is below threshold, so each PMOS has its own well
-* tied to its c or d side, which lowers |VT| by about 70 mV. 24u keeps CH1
-* below 400 Ohm over 0.7 V to 0.9 V at slow. CH2 reads about 0.9 kOhm at 0.6 V
-* there, above the 300 Ohm planned for its pole, because wider switches cost
-* more phase margin through their capacitance on inn and the first-stage nodes
-* than their resistance saves: 96u held CH2 near 250 Ohm and left the follower
-* 49 deg at ss, 1.32 V, -40 C with the fast corner's passives, 24u leaves 56.5.
-* The NMOS adds conduction at the fast corner's low trim levels and is kept
-* small for its junctions. The inner diffusion faces c and d.
+* The PMOS carries the current. Each PMOS has its own well tied to its c or d
+* side, which lowers |VT| by about 70 mV against a vdd well. 24u keeps the
+* block below 400 Ohm over 0.7 V to 0.9 V at slow, and wider switches cost
+* more phase margin through their capacitance on inn than their resistance
+* saves. The NMOS adds conduction at the fast corner's low input levels and is
+* kept small for its junctions. The shared inner diffusion faces a and b, the
+* outer ones the well's side.
 xp_ac    a       phase_buf c       c    sg13_lv_pmos w=24u   l=0.13u ng=2   as=8.16p    ad=4.56p    ps=49.36u  pd=24.76u
 xn_ac    a       phase_n   c       vss  sg13_lv_nmos w=4u    l=0.13u        as=1.36p    ad=1.36p    ps=8.68u   pd=8.68u
 xp_bd    b       phase_buf d       d    sg13_lv_pmos w=24u   l=0.13u ng=2   as=8.16p    ad=4.56p    ps=49.36u  pd=24.76u

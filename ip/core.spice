@@ -16,7 +16,7 @@ xota     vdd vss pair_p pair_n out vbn trimp trimn mirror drive  ota
 * CH1 swaps the pair's gates, CH2 the first-stage node that is the mirror's
 * diode and the one that drives M6. Phase 0 gives the unchopped amplifier.
 xch1     vdd vss inp   inn   pair_p pair_n phase         chopper
-xch2     vdd vss trimp trimn mirror drive  phase         chopper
+xch2     vdd vss trimp trimn mirror drive  phase         chopper_trim
 
 * ---- trim ---------------------------------------------------------------------
 * The coarse DAC sits before CH2 and is chopped with the pair. The fine DAC's
