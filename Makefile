@@ -14,7 +14,7 @@ DRAWN    := ota trimdac latch tgate bias
 GDS      := $(DRAWN:%=build/layout/%.gds)
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all venv sar layout layout-png netlists test demo logic flow flow-png model model-hot plots check signoff pending blocks crossings review review-op review-op-hot review-fb-short review-cpu reset-late release-phase chop-offset chop-order chop-cpu chopped-draws clean
+.PHONY: all venv sar layout layout-png netlists test demo logic flow flow-png model model-hot plots check signoff pending blocks crossings review review-op review-op-hot review-fb-short review-cpu review-pm-codes reset-late release-phase chop-offset chop-order chop-cpu chopped-draws clean
 
 all: sar layout venv
 
@@ -168,7 +168,7 @@ crossings: $(SAR_SO) $(GDS) $(PYENV)
 	        --out "build/crossings/$$0/$$1" > "build/crossings/$$0-$$1.log" 2>&1; \
 	    grep -v "^Not a sign-off" "build/crossings/$$0-$$1.log"'
 
-review: review-op review-op-hot review-fb-short review-cpu reset-late crossings chop-offset chop-order chop-cpu
+review: review-op review-op-hot review-fb-short review-cpu review-pm-codes reset-late crossings chop-offset chop-order chop-cpu
 
 # gm/ID charts of the lv devices at the locked corners and the hot low-supply
 # crossings, and the datasheet's chart from the typical run
@@ -198,6 +198,22 @@ review-op-hot: $(GDS) $(PYENV)
 	        --out build/review/op_$$corner > build/review/op_$$corner.log 2>&1 || exit 1; \
 	    grep -h "^oppoint" build/review/op_$$corner.log; \
 	done
+
+# loopgain with ss devices at -40 C and the fast corner's passives, at both
+# supplies, with the coarse code at either end and mid-scale in each phase
+PM_CODES  := 0 32 63
+PM_PHASES := 0 1
+
+review-pm-codes: $(GDS) $(PYENV)
+	@mkdir -p build/review/pm_codes
+	@for vdd in 1.08 1.32; do for code in $(PM_CODES); do for phase in $(PM_PHASES); do \
+	    echo "$$vdd $$code $$phase"; done; done; done | xargs -P 4 -n 3 sh -c ' \
+	    tag=vdd$$0_code$$1_phase$$2; \
+	    signoff sim $(CONFIG) loopgain --corner slow_cold_bcs_high --samples 0 \
+	        --at vdd=$$0 --at trim_code=$$1 --at chop_phase=$$2 \
+	        --out build/review/pm_codes/$$tag > build/review/pm_codes/$$tag.log 2>&1; \
+	    margin=$$(grep -o "phase_margin_deg=[0-9.]*" build/review/pm_codes/$$tag.log); \
+	    echo "vdd $$0 V, code $$1, phase $$2: $${margin:-no phase_margin_deg}"' | sort
 
 # loopgain at slow on a copy whose S_fb is replaced by a short
 review-fb-short: $(GDS) $(PYENV)

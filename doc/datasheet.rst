@@ -166,7 +166,9 @@ level (section 10). The figures before the choppers and the fine DAC were
 added (the sign-off run of the modes) are given beside them.
 Two crossings are sign-off corners as well:
 slow_cold_bcs_high (ss, 1.32 V, -40 C, bcs passives) and fast_hot_wcs (ff,
-1.32 V, 125 C, wcs passives).
+1.32 V, 125 C, wcs passives), and the phase margin is also taken at
+slow_cold_bcs_high with a 1.08 V supply, which the run of the modes did not
+cover.
 
 .. list-table::
    :header-rows: 1
@@ -179,7 +181,7 @@ slow_cold_bcs_high (ss, 1.32 V, -40 C, bcs passives) and fast_hot_wcs (ff,
      - Run, netlist
    * - Residual offset, 8 draws at tt, slow and fast
      - <= 1.0 mV
-     - 0.261 mV (0.278)
+     - 0.274 mV (0.278)
      - fast, draw 3
      - calibrate, extracted
    * - Residual offset, nominal devices
@@ -202,6 +204,11 @@ slow_cold_bcs_high (ss, 1.32 V, -40 C, bcs passives) and fast_hot_wcs (ff,
      - 56.5 deg (63.9)
      - slow_cold_bcs_high
      - loopgain, extracted
+   * - Phase margin at 1.08 V, -40 C, ss devices, bcs passives
+     - >= 55 deg
+     - 55.1 deg (not run)
+     - vin 0.7 V
+     - loopgain, extracted
    * - Open-loop DC gain, vin 0.7 V to 0.9 V
      - >= 60 dB
      - 53.2 dB (53.2)
@@ -214,12 +221,12 @@ slow_cold_bcs_high (ss, 1.32 V, -40 C, bcs passives) and fast_hot_wcs (ff,
      - openloop, extracted
    * - Unity-gain frequency at 1.08 V, 125 C
      - >= 20 MHz
-     - 25.1 MHz (25.6)
+     - 25.2 MHz (25.6)
      - ss
      - openloop, extracted
    * - Settling to 0.1 %, 0.7 V to 0.9 V and back
      - <= 200 ns
-     - 33.1 ns (33.3)
+     - 33.2 ns (33.3)
      - fast
      - settle, extracted
    * - Input noise at 100 kHz (estimate)
@@ -229,7 +236,7 @@ slow_cold_bcs_high (ss, 1.32 V, -40 C, bcs passives) and fast_hot_wcs (ff,
      - noise, extracted
    * - Model code against transistors
      - <= 1 LSB
-     - 0 LSB, 29 of 29 runs equal (1 LSB)
+     - 1 LSB, 27 of 29 runs equal (1 LSB)
      - every run
      - calibrate, model and extracted
    * - Calibration yield, 10,000 parts
@@ -244,27 +251,27 @@ slow_cold_bcs_high (ss, 1.32 V, -40 C, bcs passives) and fast_hot_wcs (ff,
      - model
    * - Residual after re-calibration, one draw trimmed at 27 C
      - <= 1.0 mV
-     - 0.169 mV (0.278)
-     - fast
+     - 0.165 mV (0.278)
+     - tt
      - recal, extracted
    * - Residual after re-calibration at 1.08 V, 125 C
      - <= 1.0 mV
-     - 0.160 mV (0.217)
+     - 0.172 mV (0.217)
      - ss
      - recal, extracted
    * - Chopped residual, nominal devices and two draws at slow
      - <= 100 uV
-     - 27.1 uV
+     - 31.2 uV
      - fast
      - chopped, extracted and schematic
    * - Chopping ripple
      - <= 1.0 mV
-     - 0.239 mV
+     - 0.246 mV
      - fast
      - chopped, extracted and schematic
    * - Settling after a chop edge to 0.1 mV
      - <= 200 ns
-     - 35.5 ns
+     - 34.2 ns
      - fast
      - chopped, extracted and schematic
    * - Done after a cal edge with chop high
@@ -287,8 +294,11 @@ have less than 0.2 V across them at a 1.08 V supply. It reads 58.5 dB at tt
 and 60.0 dB at fast, and 48.7 dB at ss, 1.08 V, 125 C. The input noise is a
 stretch figure and misses its limit, and so does the drift, at 1.53 mV
 against 1.5 mV. The choppers cost 7.4 deg of phase margin at
-slow_cold_bcs_high, where 1.5 deg remain above the limit, and the fine DAC's
-bias and the choppers' drivers add 6 uA to the supply current (section 12). The chopped rows are the
+slow_cold_bcs_high, where 1.5 deg remain above the limit, and leave 0.1 deg
+above it at the same corner with a 1.08 V supply, where CH2's switches are
+least driven. With the coarse code at either end the margin there falls to
+54.4 deg, which the pending list holds (section 13). The fine DAC's bias and
+the choppers' drivers add 6 uA to the supply current (section 12). The chopped rows are the
 project's own, for the chopped mode of section 12. Section 13 lists the open
 items.
 
@@ -300,7 +310,7 @@ The loop gain of the follower at vin 0.8 V is shown in the following figure
 The trim is made with the input at the 0.8 V common mode, so the follower's
 error grows away from it by the input step over the open-loop gain (0.1 V
 over 450, about 0.22 mV, at 53 dB). The following table gives the error after
-calibration, the larger of |out - vin| with vin stepped to 0.7 V and to 0.9 V
+calibration, the larger of abs(out - vin) with vin stepped to 0.7 V and to 0.9 V
 (follow_error_mv of calibrate, worst of the runs named), with the DC gain
 beside it (openloop, worst of vin 0.7 V, 0.8 V and 0.9 V). The locked corners
 and the added corners come from the sign-off run, with the drawn blocks
@@ -319,15 +329,15 @@ before the choppers and the fine DAC were added, and were not repeated.
      - DC gain
    * - tt
      - nominal and 8 draws
-     - 0.275 mV
+     - 0.263 mV
      - 58.5 dB
    * - slow
      - nominal and 8 draws
-     - 0.338 mV
+     - 0.325 mV
      - 53.2 dB
    * - fast
      - nominal and 8 draws
-     - 0.266 mV
+     - 0.280 mV
      - 60.0 dB
    * - slow_cold_bcs_high
      - nominal
@@ -335,7 +345,7 @@ before the choppers and the fine DAC were added, and were not repeated.
      - 61.5 dB
    * - fast_hot_wcs
      - nominal
-     - 0.062 mV
+     - 0.061 mV
      - 60.0 dB
    * - ss, 1.08 V, 125 C
      - nominal and 2 draws
@@ -564,48 +574,48 @@ are given in the following table, in mV.
      - Residual at 27 C
    * - tt
      - 31
-     - -0.159, 0.000
+     - -0.165, 0.000
      - 31
-     - 0.159
+     - 0.165
      - 0.000
-     - -0.159
+     - -0.165
    * - slow
      - 32
-     - 0.009, -0.167
+     - 0.004, -0.168
      - 32
-     - 0.009
-     - -0.254
-     - 0.176
+     - 0.004
+     - -0.249
+     - 0.172
    * - fast
      - 31
-     - 0.170, 0.215
+     - 0.163, 0.213
      - 31
-     - 0.169
-     - 0.381
-     - -0.045
+     - 0.161
+     - 0.373
+     - -0.050
    * - ss, 1.08 V, 125 C
      - 32
-     - 0.463, 0.288
+     - 0.460, 0.289
      - 31
-     - 0.160
-     - 0.445
-     - 0.176
+     - 0.172
+     - 0.437
+     - 0.172
    * - ff, 1.08 V, 125 C
      - 31
-     - 0.094, 0.254
+     - 0.087, 0.252
      - 31
-     - 0.092
-     - 0.417
-     - -0.160
+     - 0.085
+     - 0.410
+     - -0.165
 
 Every re-calibration ends within the 1.0 mV limit, with done 14.5 periods
 after it fell and range low. Where the new search keeps the code (tt, slow,
 fast, ff at 1.08 V), the residual is the offset with the loaded code. At ss,
-1.08 V, 125 C the search moves to code 31 and takes the offset from 0.463 mV
-to -0.160 mV. For this draw the model's drift is 0.09 mV to 0.17 mV larger
+1.08 V, 125 C the search moves to code 31 and takes the offset from 0.460 mV
+to -0.172 mV. For this draw the model's drift is 0.08 mV to 0.16 mV larger
 than the transistors' at every corner away from 27 C, and the model's change
 of the offset at the reset code differs from the transistors' by about the
-same amount (0.08 mV to 0.14 mV). The model holds the VT mismatch constant,
+same amount (0.08 mV to 0.13 mV). The model holds the VT mismatch constant,
 while on the transistors the draw's offset at the reset code moves with
 temperature too. Before the choppers and the fine DAC were added the model's
 drift was 0.09 mV to 0.13 mV smaller than the transistors', so the gap moved
@@ -651,13 +661,13 @@ and slow, of ``make model CORNER=fast`` and of ``make model-hot``).
      - -13.7 mV to +13.3 mV
    * - fast
      - 0.640 mV
-     - -20.5 mV to +19.8 mV
+     - -20.5 mV to +19.9 mV
    * - ss, 1.08 V, 125 C
      - 0.639 mV
      - -20.4 mV to +19.8 mV
    * - ff, 1.08 V, 125 C
      - 0.622 mV
-     - -19.9 mV to +19.2 mV
+     - -19.9 mV to +19.3 mV
 
 8. Yield and drift
 ------------------
@@ -683,34 +693,34 @@ given at the 99.9 % point and at the worst of the 10,000 parts.
      - Latch term, 99.9 % / worst (mV)
    * - tt
      - 0.507
-     - 115.6
+     - 115.7
      - 100.00 %
-     - 0.349 / 0.396
-     - 0.087 / 0.107
+     - 0.346 / 0.384
+     - 0.075 / 0.092
    * - slow
      - 0.429
-     - 120.2
+     - 120.9
      - 100.00 %
-     - 0.324 / 0.429
-     - 0.090 / 0.108
+     - 0.328 / 0.429
+     - 0.090 / 0.109
    * - fast
      - 0.640
      - 99.7
      - 100.00 %
-     - 0.423 / 0.453
-     - 0.100 / 0.120
+     - 0.419 / 0.449
+     - 0.087 / 0.104
    * - ss, 1.08 V, 125 C
      - 0.639
-     - 76.3
+     - 76.4
      - 100.00 %
-     - 0.469 / 0.500
-     - 0.151 / 0.177
+     - 0.463 / 0.503
+     - 0.129 / 0.151
    * - ff, 1.08 V, 125 C
      - 0.622
      - 90.4
      - 100.00 %
-     - 0.447 / 0.495
-     - 0.133 / 0.162
+     - 0.442 / 0.494
+     - 0.120 / 0.146
 
 A part trimmed at 27 C drifts because the correction scales with 1/gm1 while
 the VT mismatch does not. The step grows from 0.51 mV at 27 C to about
@@ -724,8 +734,8 @@ residuals of the 10,000 parts at slow are shown in the following figure
 ---------
 
 Every analog block of the default mode is drawn by a klayout.db script in
-layout/, which places the kit's PCells one at a time, and the chopper and
-the fine DAC are not drawn yet. The OTA has a common-centroid input pair and
+layout/, which places the kit's PCells one at a time, and the two choppers
+and the fine DAC are not drawn yet. The OTA has a common-centroid input pair and
 an interdigitated mirror, brings out the mirror's gate line and M6's gate as
 the pins mirror and drive, and the trim DAC a unit array with a cascode finger
 a unit. The latch is drawn mirror-symmetric about its vertical axis, with the
@@ -985,9 +995,13 @@ of it. The blocks of the chopped mode are listed in the following table.
    * - Block
      - Content
    * - chopper (ip/chopper.spice)
-     - Four CMOS pass pairs (24 um PMOS on wells tied to their c or d side,
-       4 um NMOS) and a two-inverter driver. Used twice, as CH1 and CH2.
-       Schematic with estimated wire loads.
+     - CH1. Four CMOS pass pairs (24 um PMOS on wells tied to their c or d
+       side, 4 um NMOS) and a two-inverter driver. Schematic with estimated
+       wire loads.
+   * - chopper_trim (ip/chopper_trim.spice)
+     - CH2. Four 32 um PMOS on wells tied to their c or d side, with no
+       NMOS, because the trim nodes sit too high for one to conduct, and a
+       two-inverter driver. Schematic with estimated wire loads.
    * - finedac (ip/finedac.spice)
      - Four unit fingers on vbdac give 4·Iu, which an M-2M ladder of 1 um x
        20 um units divides into six steered bits and a half cell. The
@@ -1000,11 +1014,14 @@ of it. The blocks of the chopped mode are listed in the following table.
 
 With phase low and the fine code at 100000 the buffer is the default mode of
 the previous sections, with both choppers in the loop. Their capacitance
-costs phase margin, most of it behind S_fb on inn, and the switches are
-sized for it rather than for resistance. At slow, 1.08 V the choppers read
-368 Ohm on the signal (CH1, 0.7 V) and 0.93 kOhm at the trim nodes' 0.6 V
-(CH2), above the 300 Ohm planned for CH2's pole, which stands in the pending
-list (chopper_block, schematic).
+costs phase margin, most of it behind S_fb on inn, and CH1 is sized for it
+rather than for resistance. CH2's switch to drive makes a pole with the
+first-stage node. At 1.08 V and -40 C the trim nodes sit at 0.60 V, where a
+PMOS is barely above threshold and an NMOS is off, so CH2 is four PMOS of
+the width that leaves the follower most phase margin there. At slow the
+choppers read 368 Ohm on the signal (CH1, 0.7 V) and 0.70 kOhm at the trim
+nodes' 0.60 V (CH2), above the 300 Ohm planned for CH2's pole, which stands
+in the pending list (chopper_block, schematic).
 
 12.2 Sequence
 ~~~~~~~~~~~~~
@@ -1087,88 +1104,90 @@ and the fine DAC are schematics with their wire loads.
      - Supply (uA)
    * - tt
      - nominal
-     - 2.1
-     - 0.172
-     - -0.170 / 0.174
-     - 10.9
+     - 2.9
+     - 0.174
+     - -0.171 / 0.177
+     - 11.1
      - 31, 24
      - 288.9
    * - tt
      - draw 1
-     - 20.3
-     - 0.028
-     - 0.049 / -0.008
-     - 11.0
-     - 32, 24
+     - -5.5
+     - 0.029
+     - 0.023 / -0.034
+     - 11.1
+     - 32, 23
      - 288.9
    * - tt
      - draw 2
-     - 14.1
-     - 0.001
-     - 0.013 / 0.015
-     - 10.9
+     - -0.5
+     - 0.013
+     - -0.013 / 0.012
+     - 11.0
      - 30, 25
-     - 288.6
+     - 288.7
    * - slow
      - nominal
-     - -7.5
+     - -7.1
      - 0.140
-     - -0.147 / 0.132
-     - 20.6
+     - -0.148 / 0.133
+     - 20.1
      - 31, 36
      - 287.9
    * - slow
      - draw 1
-     - -10.0
+     - -12.4
      - 0.061
-     - 0.051 / -0.071
-     - 19.9
+     - 0.048 / -0.073
+     - 20.2
      - 32, 35
      - 287.9
    * - slow
      - draw 2
-     - 5.3
-     - 0.024
-     - 0.029 / -0.018
-     - 20.3
-     - 30, 38
+     - -9.8
+     - 0.013
+     - 0.004 / -0.023
+     - 20.2
+     - 30, 37
      - 287.6
    * - fast
      - nominal
-     - 27.1
-     - 0.239
-     - -0.212 / 0.266
-     - 35.5
+     - 31.2
+     - 0.246
+     - -0.214 / 0.277
+     - 34.2
      - 31, 13
      - 289.4
    * - fast
      - draw 1
-     - 11.1
-     - 0.064
-     - -0.053 / 0.075
-     - 31.7
+     - 14.6
+     - 0.065
+     - -0.051 / 0.080
+     - 34.0
      - 32, 12
      - 289.4
    * - fast
      - draw 2
-     - 43.0
-     - 0.066
-     - -0.023 / 0.109
-     - 35.4
+     - 30.3
+     - 0.084
+     - -0.053 / 0.114
+     - 34.9
      - 30, 14
      - 289.2
 
-Every run meets the chopped rows: the residual is at most 43.0 uV against
-100 uV, the ripple at most 0.239 mV against 1.0 mV, the settling at most
-35.5 ns against 200 ns, and done rises 83.0 periods after the cal edge in
+Every run meets the chopped rows: the residual is at most 31.2 uV against
+100 uV, the ripple at most 0.246 mV against 1.0 mV, the settling at most
+34.9 ns against 200 ns, and done rises 83.0 periods after the cal edge in
 every run, against 84. The draws at tt and fast are not in CI's runs, because
-they would take it past 30 minutes. ``make chopped-draws`` gave the same
-figures as an earlier sign-off run of the same netlists that still had them. The first chopped run at slow (nominal devices) took 5 min
-40 s of wall time beside other runs on eight cores, and ``make chop-cpu``
-gives 687 s of CPU time for the nominal part and two draws at slow on one
-core, 3.8 min a run. The
-supply current while chopping is 0.3 uA to 0.8 uA above the default mode's,
-from the choppers' and the fine gates' drivers.
+they would take it past 30 minutes, and the nominal runs of ``make
+chopped-draws`` give the same figures as the sign-off run. With CH2 built
+from the CMOS block of CH1, the first chopped run at slow (nominal devices)
+took 5 min 40 s of wall time beside other runs on eight cores, and ``make
+chop-cpu`` gave 687 s of CPU time for the nominal part and two draws at slow
+on one core, 3.8 min a run. Neither was repeated with the PMOS CH2. The
+supply current while chopping is 0.4 uA to 0.6 uA above the default mode's
+(nominal part, calibrate and chopped at tt, slow and fast), from the
+choppers' and the fine gates' drivers.
 
 The output over the last three chopping periods at tt is shown in the
 following figure (chopped, nominal devices).
@@ -1182,8 +1201,8 @@ The chop_offset bench takes an operating point of the follower in each
 phase at the reset codes (coarse 100000 with th low, fine 100000), so that X
 is half the difference of the two offsets and E their mean. It also moves the
 fine code to 000000 and 111111 in both phases, which gives the fine reach
-from the reset code. The fine span must cover 1.5 times |E|, so the ratio
-1.5·|E| over the least reach must stay below 1. The figures over eight draws
+from the reset code. The fine span must cover 1.5 times abs(E), so the ratio
+1.5·abs(E) over the least reach must stay below 1. The figures over eight draws
 at every corner and crossing are given in the following table (``make
 chop-offset``, every block extracted but the choppers and the fine DAC).
 
@@ -1199,55 +1218,55 @@ chop-offset``, every block extracted but the choppers and the fine DAC).
      - 1.5 abs(E) over reach
    * - tt
      - 0.227
-     - 0.195 to 0.254
-     - 2.97
-     - 0.94
-     - 0.40
+     - 0.198 to 0.247
+     - 2.96
+     - 0.95
+     - 0.38
    * - slow
      - -0.125
-     - -0.156 to -0.097
+     - -0.153 to -0.104
      - 2.96
-     - 0.77
-     - 0.30
+     - 0.78
+     - 0.29
    * - fast
-     - 0.736
-     - 0.698 to 0.767
+     - 0.737
+     - 0.702 to 0.761
      - 3.00
-     - 1.22
-     - 0.92
+     - 1.23
+     - 0.91
    * - ss, 1.08 V, 125 C
-     - 0.407
-     - 0.369 to 0.443
+     - 0.408
+     - 0.370 to 0.434
      - 3.02
-     - 1.20
-     - 0.54
+     - 1.21
+     - 0.52
    * - ff, 1.08 V, 125 C
-     - 0.647
-     - 0.604 to 0.683
-     - 3.01
-     - 1.18
-     - 0.85
+     - 0.648
+     - 0.608 to 0.676
+     - 3.00
+     - 1.19
+     - 0.83
    * - ss, 1.08 V, -40 C, bcs passives
      - -0.125
-     - -0.156 to -0.097
+     - -0.153 to -0.104
      - 2.96
-     - 0.77
-     - 0.30
+     - 0.78
+     - 0.29
    * - slow_cold_bcs_high
      - 0.055
-     - 0.028 to 0.079
-     - 2.96
-     - 0.82
-     - 0.14
+     - 0.031 to 0.072
+     - 2.95
+     - 0.83
+     - 0.13
    * - fast_hot_wcs
-     - 0.736
-     - 0.698 to 0.767
+     - 0.737
+     - 0.702 to 0.761
      - 3.00
-     - 1.22
-     - 0.92
+     - 1.23
+     - 0.91
 
-The largest abs(E) is 0.767 mV at fast and fast_hot_wcs, where the reach of
-1.22 mV leaves the ratio at 0.92. X reaches 3 mV in the draws, which the
+The largest abs(E) is 0.761 mV at fast and fast_hot_wcs, where the reach of
+1.23 mV leaves the ratio at 0.91. X reaches 3 mV in the draws, which the
 coarse search nulls. The fine_span_cover rows hold the nominal part at every
 corner and the eight draws at the locked corners in CI.
 
@@ -1286,7 +1305,7 @@ the following table (fine_step, nominal devices, sign-off run's netlists).
      - 0.99
      - 31.98
      - 0.49
-     - 0.05
+     - 0.04
      - 0.97
    * - fast
      - 40.9
@@ -1396,15 +1415,21 @@ The following items stand open in the pending list, which CI prints.
 - The trim step is 0.5 mV at tt only (0.429 mV at slow, 0.640 mV at fast).
 - The DAC's unit current sigma (1.12 % to 1.65 %) exceeds its 1 % budget,
   with every unit saturated. The residual is met regardless.
-- CH2 reads 0.93 kOhm at the slow corner's trim level against the 300 Ohm
-  planned, because one chopper serves CH1 and CH2 and wider switches cost
-  phase margin. The follower keeps 56.5 deg at slow_cold_bcs_high, above the
-  55 deg limit and below the plan's 60 deg with both choppers.
+- CH2 reads 0.70 kOhm at the slow corner's trim level against the 300 Ohm
+  planned, because there a PMOS is barely above threshold and wider
+  switches cost as much phase margin as their resistance gives back. The
+  follower keeps 55.1 deg at 1.08 V and 56.5 deg at 1.32 V with ss devices
+  at -40 C and the fast corner's passives, above the 55 deg limit and below
+  the plan's 60 deg with both choppers.
+- With the coarse code at 000000 in phase 0 or at 111111 in phase 1 the
+  follower reads 54.4 deg and 54.6 deg at ss, 1.08 V, -40 C with the fast
+  corner's passives (``make review-pm-codes``), below the 55 deg limit. The
+  sign-off's loopgain bench runs code 100000 only.
 - The fine DAC's DNL (0.26 LSB at fast, up to 0.50 LSB over draws at slow)
   and LSB at fast (40.9 uV) exceed their budget terms, its ladder is not
   pinched off at 1.08 V, 125 C, and the decision noise of the last fine bits
   is estimated at up to 27.9 uV against 20 uV. The chopped rows are met.
-- The chopper and the fine DAC are not drawn yet, the chopped rows do not
+- The two choppers and the fine DAC are not drawn yet, the chopped rows do not
   run at the crossings, the drift of the chopped average from a trim at
   27 C is not run, and the model has no chopped mode.
 - The routed SAR is checked by the router but not by the kit's KLayout deck.

@@ -34,11 +34,12 @@ review/.
        trimn once done is high, so the final error lies within half a step.
      - Model (``make model CORNER=fast``, block runs with every block
        extracted): the raw offset swept over 4 steps either side of
-       mid-scale in 0.02-step increments ends within 0.338 mV, 0.529 steps
+       mid-scale in 0.02-step increments ends within 0.323 mV, 0.505 steps
        of 0.640 mV, where the bits' own steps are not exactly binary.
-       Transistors (sign-off run, fast): draw 1 lies 0.017 steps from a code
+       Transistors (sign-off run, tt): draw 2 lies 0.020 steps from a code
        boundary, where the transistors took code 30 and the model 29, and
-       ends at 0.278 mV, the worst of the 24 draws. The logic bench checks
+       ends at 0.247 mV, against 0.274 mV for the worst of the 24 draws
+       (fast, draw 3). The logic bench checks
        that th follows done in every case (logic.failures = 0).
    * - 2
      - Phase margin near 53 deg once C1, the mirror doublet and the S_fb pole
@@ -85,17 +86,18 @@ review/.
        and the tail +5 mV at vin 0.7 V. openloop there gives 48.7 dB, which is
        short of the limit and listed as pending (section 4). calibrate steps
        vin to 0.7 V and 0.9 V after done in every run of the sign-off run:
-       no code changes, and out follows within 0.36 mV at worst.
+       no code changes, and out follows within 0.32 mV at worst.
    * - 6
      - The offset before trim includes the reset code's net correction of a
        quarter step, so it is not the raw offset.
      - medium
      - The calibrate record states the quarter step beside the figure.
      - Run (``make review-op`` and the sign-off run): with nominal devices
-       at tt the DC follower reads a systematic offset of 0.2007 mV plus a
-       quarter step of 0.1243 mV, 0.3250 mV (schematic), and calibrate reads
-       0.325 mV before trim (extracted OTA and trim DAC). At slow the two
-       read -0.039 mV.
+       at tt the DC follower reads a systematic offset of 0.2270 mV plus a
+       quarter step of 0.1177 mV, 0.3448 mV (schematic), and calibrate reads
+       0.350 mV before trim (extracted OTA and trim DAC), whose record at
+       6 us still holds 5 uV of the fine DAC's settling (draw_check_mv). At
+       slow the two read -0.026 mV and -0.024 mV.
    * - 7
      - The CPU time of the calibration run was never estimated.
      - medium
@@ -111,8 +113,8 @@ review/.
      - Integration gain of 70 or more at every corner and crossing.
      - calibrate prints the integration gain from its first two
        integrations (case 24), least over the nominal part and the draws:
-       119.7 at tt, 120.9 at slow, 103.4 at fast,
-       162.9 at slow_cold_bcs_high and 87.5 at fast_hot_wcs (sign-off run,
+       119.0 at tt, 119.9 at slow, 103.3 at fast,
+       162.2 at slow_cold_bcs_high and 87.3 at fast_hot_wcs (sign-off run,
        eight draws at the locked corners), and 74.4 at ss, 1.08 V, 125 C and
        83.0 at ff, 1.08 V, 125 C (``make crossings``, nominal part and two
        draws). The residual at ss, 1.08 V, 125 C is 0.26 mV at worst
@@ -127,8 +129,8 @@ review/.
        extracted in the same CI run, with the switches, latch and bias as
        schematics.
      - The sign-off run (``make signoff``) simulates the extracted OTA and
-       trim DAC. The phase margin reads 72.0 deg at tt, 76.8 deg at slow, 66.6 deg at fast, 64.5 deg at slow_cold_bcs_high and 76.3 deg at fast_hot_wcs. The UGF reads 28.8 MHz
-       at fast_hot_wcs and settling 33.8 ns there.
+       trim DAC. The phase margin reads 66.1 deg at tt, 67.1 deg at slow, 62.1 deg at fast, 56.5 deg at slow_cold_bcs_high and 72.1 deg at fast_hot_wcs. The UGF reads 28.4 MHz
+       at fast_hot_wcs and settling 30.4 ns there.
 
 2. Review of the first cut
 --------------------------
@@ -305,11 +307,12 @@ supply (section 4).
 The cases that missed a row were kept in the sign-off configuration. The UGF
 and the DC gain at 1.08 V and 125 C are the rows ugf_hot_low and
 dc_gain_hot_low, run at slow and fast with that supply and temperature. The
-phase margin with ss devices and the fast corner's passives, which fell to
-54.3 deg on the extracted netlist before Rz was first lengthened, is covered by the
-added corner slow_cold_bcs_high, and the UGF with ff devices and the slow
-corner's passives by the added corner fast_hot_wcs. Every row without its
-own corners runs at both.
+phase margin with ss devices at -40 C and the fast corner's passives, which
+fell to 54.3 deg on the extracted netlist before Rz was first lengthened, is
+covered by the added corner slow_cold_bcs_high at 1.32 V and by the row
+phase_margin_cold_low at 1.08 V (case 47), and the UGF with ff devices and
+the slow corner's passives by the added corner fast_hot_wcs. Every row
+without its own corners runs at both added corners.
 
 4. Recorded attempts on the DC gain
 -----------------------------------
@@ -589,7 +592,7 @@ no change raised the gain without costing margin.
      -
      - rejected
 
-The final OTA gives 53.2 dB at slow, 58.6 dB at tt and 48.7 dB at ss, 1.08 V,
+The final OTA gives 53.2 dB at slow, 58.5 dB at tt and 48.7 dB at ss, 1.08 V,
 125 C with vin 0.9 V (openloop, extracted), against 55.3 dB, 60.3 dB and
 50.6 dB before. The tail has 5 mV of saturation margin at ss, 1.08 V, 125 C
 with vin 0.7 V (ota_block, schematic). A 20 um pair would give it 32 mV at a
@@ -635,23 +638,23 @@ trip included, over 1 + G.
      - 0.639
      - 0.622
    * - Integration gain (integrate)
-     - 116.2
-     - 123.3
-     - 100.1
-     - 76.9
-     - 91.1
+     - 115.7
+     - 120.9
+     - 99.7
+     - 76.4
+     - 90.4
    * - Decision offset of the open loop, uV
-     - 2.5
-     - 4.2
-     - 1.0
-     - 3.2
-     - -4.5
+     - 2.1
+     - 4.0
+     - 0.4
+     - 2.7
+     - -6.4
    * - Raw offset sigma, drawn / upper bound, mV
-     - 1.47 / 1.81
-     - 1.44 / 1.77
-     - 1.54 / 1.90
-     - 1.56 / 1.92
-     - 1.54 / 1.90
+     - 1.21 / 1.49
+     - 1.19 / 1.47
+     - 1.26 / 1.55
+     - 1.27 / 1.56
+     - 1.26 / 1.55
    * - Unit current sigma, drawn / upper bound, %
      - 1.36 / 2.25
      - 1.65 / 2.71
@@ -659,29 +662,29 @@ trip included, over 1 + G.
      - 1.31 / 2.16
      - 1.12 / 1.85
    * - Latch trip point, nominal, mV
-     - -1.06
-     - -0.36
-     - -2.07
-     - -0.34
-     - -1.59
+     - -0.79
+     - -0.32
+     - -1.56
+     - -0.10
+     - -1.34
    * - Latch sigma, drawn / upper bound, mV
-     - 3.13 / 5.15
-     - 3.43 / 5.64
-     - 3.12 / 5.14
-     - 3.32 / 5.47
-     - 3.49 / 5.74
+     - 1.60 / 2.63
+     - 2.07 / 3.41
+     - 1.44 / 2.36
+     - 1.86 / 3.05
+     - 1.93 / 3.17
    * - Kickback onto out, mV
-     - 14.9
+     - 15.0
      - 15.5
-     - 15.7
-     - 12.9
-     - 14.1
+     - 16.5
+     - 13.1
+     - 14.3
    * - Decision noise (.noise estimate), uV rms
      - 31
      - 27
-     - 38
+     - 39
      - 41
-     - 38
+     - 39
    * - Parts within 1 mV, of 10,000, %
      - 100.00
      - 100.00
@@ -689,19 +692,19 @@ trip included, over 1 + G.
      - 100.00
      - 100.00
    * - Residual, 99.9 % point / worst, mV
-     - 0.375 / 0.415
-     - 0.343 / 0.393
-     - 0.486 / 0.546
-     - 0.505 / 0.618
-     - 0.490 / 0.566
+     - 0.346 / 0.384
+     - 0.328 / 0.429
+     - 0.419 / 0.449
+     - 0.463 / 0.503
+     - 0.442 / 0.494
    * - Latch term, 99.9 % point / worst, mV
-     - 0.143 / 0.175
-     - 0.147 / 0.175
-     - 0.175 / 0.213
-     - 0.228 / 0.270
-     - 0.207 / 0.253
+     - 0.075 / 0.092
+     - 0.090 / 0.109
+     - 0.087 / 0.104
+     - 0.129 / 0.151
+     - 0.120 / 0.146
    * - Drift 27 C to 125 C, 99.9 % point / worst, mV
-     - 1.787 / 1.939
+     - 1.532 / 1.677
      -
      -
      -
@@ -713,21 +716,24 @@ follower's time constant is T/G. The agreement with the transistors is read
 by calibrate, which runs trim_step on the same netlist and seed, and
 latch_offset with the corner's nominal devices, after each calibration. The
 same seed gives the same draw, and the offset before trim read at DC matches
-the transient's record within 1 uV. Over the 24 draws and five nominal runs
-of the sign-off run the model's code equals the transistors' in 28 runs and
-differs by one in the other: fast draw 1, which the model places 0.017 steps
-from a code boundary and the transistors one code higher. At ss and ff with
-1.08 V and 125 C the nominal part and two draws agree in all six runs
+the transient's record within 26 uV, alike over the draws of a corner
+(1.2 uV to 1.8 uV at slow, 5.1 uV to 5.7 uV at tt and 25 uV to 26 uV at
+fast). Over the 24 draws and five nominal runs
+of the sign-off run the model's code equals the transistors' in 27 runs and
+differs by one in the other two: tt draw 2 and slow draw 4, which the model
+places 0.020 and 0.015 steps from a code boundary and the transistors one
+code higher. At ss and ff with 1.08 V and 125 C the nominal part and two
+draws agree in all six runs
 (``signoff sim review/review.toml calibrate --samples 2``). The model takes
 the trip point of the corner's nominal latch, because the draw's own latch
 offset is not measured in calibrate.
 
-The latch sigma read by latch_offset in the buffer (3.1 mV to 3.5 mV over
-the draws above) is larger than the latch's own (1.8 mV to 2.1 mV over
-30 draws, signoff/latch.toml), because the bench holds the code at 100000
+The latch sigma read by latch_offset in the buffer (1.4 mV to 2.1 mV over
+the draws above) is close to the latch's own (1.8 mV to 2.1 mV over
+30 draws, signoff/latch.toml), although the bench holds the code at 100000
 and the open OTA ramps out by each draw's raw offset (up to 0.6 V/us) during
 the latch's few ns of decision. The draws with the steepest rising ramp read
-the most negative trip points (-3.8 mV to -6.9 mV at tt). In a search the
+the most negative trip points (-3.3 mV to -4.6 mV at tt). In a search the
 decisive trials sit near a code boundary, where the ramp is small, so the
 model's latch term is conservative.
 
@@ -773,7 +779,7 @@ named here unless the row says schematic.
        80 uA, M6 360 um / 0.35 um, Rz 1.35 kOhm.
      - loopgain with the loads and the old OTA: 56.2 deg at
        slow_cold_bcs_high. With the re-centred OTA, sign-off run:
-       64.5. The crossings are in section 3.
+       56.5. The crossings are in section 3.
    * - 18
      - The block benches drove the OTA from ideal sinks and an ideal bias
        current, held the DAC's trim nodes at levels the buffer cannot reach
@@ -787,10 +793,10 @@ named here unless the row says schematic.
        and the hot low-supply crossings (vdd - 0.49 V to vdd - 0.27 V).
        latch_offset drives the latch from the OTA's output and from vcm with
        the common-mode switches, in the state of a decision.
-     - ota_alone (signoff/ota.toml): UGF 33.4 MHz at fast, the worst
-       corner (49.5 MHz at slow), OTA extracted. trimdac_block
-       (signoff/trimdac.toml): worst DNL 0.134. latch_offset (model bench):
-       trip point -2.4 mV at tt, -1.0 mV at slow and -4.1 mV at fast in the
+     - ota_alone (signoff/ota.toml): UGF 33.0 MHz at fast, the worst
+       corner (47.5 MHz at slow), OTA extracted. trimdac_block
+       (signoff/trimdac.toml): worst DNL 0.184. latch_offset (model bench):
+       trip point -0.8 mV at tt, -0.3 mV at slow and -1.6 mV at fast in the
        buffer,
        against -0.3 mV, +0.6 mV and -2.0 mV alone (Design failures,
        entry 3.5). The unit current read through the bias block is 106 nA,
@@ -815,9 +821,9 @@ named here unless the row says schematic.
        ss and ff with 1.08 V and 125 C (``make model-hot``). The re-centred
        OTA raised G at ss, 1.08 V, 125 C from 68.6 to 77.0 (integrate).
      - Model bench (section 5): the latch term at the worst of 10,000
-       parts is 0.205 mV at tt, 0.168 mV at slow, 0.325 mV at fast, and
-       0.371 mV and 0.425 mV at ss and ff with 1.08 V and 125 C. The worst
-       residual is 0.724 mV (fast), 0.720 mV and 0.714 mV at the hot
+       parts is 0.092 mV at tt, 0.109 mV at slow, 0.104 mV at fast, and
+       0.151 mV and 0.146 mV at ss and ff with 1.08 V and 125 C. The worst
+       residual is 0.449 mV (fast), 0.503 mV and 0.494 mV at the hot
        low-supply crossings, below 0.8 mV at all five, with a yield of
        100 %.
    * - 21
@@ -849,9 +855,9 @@ named here unless the row says schematic.
      - offset_reset, one operating point a draw, now has 40 draws, which
        brings the factor to 1.23. The DAC and latch draws stay at ten,
        because each is a transient or a sweep.
-     - Model bench at tt: raw offset sigma 1.19 mV drawn and 1.47 mV at its
+     - Model bench at tt: raw offset sigma 1.21 mV drawn and 1.49 mV at its
        bound, against 1.12 mV and 1.85 mV before. The drift row reads
-       1.508 mV at the 99.9 % point and 1.670 mV at the worst, against
+       1.532 mV at the 99.9 % point and 1.677 mV at the worst, against
        1.77 mV and 1.90 mV before, still over the stretch limit of 1.5 mV
        and listed as pending.
    * - 24
@@ -863,8 +869,8 @@ named here unless the row says schematic.
        differ by at least one bit, with the offset change from the draw's
        own bit steps (Design failures, entry 6.6).
      - calibrate at tt, nominal part: 122.5, against 116.3 from the model's
-       integrate run. Sign-off run: 122.5 for the nominal part at tt, and
-       119.7, 120.9 and 103.4 at least over each locked corner's nine runs.
+       integrate run. Sign-off run: 122.0 for the nominal part at tt, and
+       119.0, 119.9 and 103.3 at least over each locked corner's nine runs.
 
 A third reading found that the model's deck composer let the deck's own
 default of a parameter override the one that signoff sets, so the review run
@@ -898,9 +904,9 @@ says schematic.
        the project writes one record an attempt (first cut, the sizings
        with Rz near 1/gm6, the device sweep), in the form of the
        dc_gain_hot_low records.
-     - Sign-off run: dc_gain reads 53.22 dB at slow and is noted as unmet
+     - Sign-off run: dc_gain reads 53.21 dB at slow and is noted as unmet
        and recorded as out of reach with the three records, as
-       dc_gain_hot_low is (48.71 dB at ss, 1.08 V, 125 C). The buffer's run
+       dc_gain_hot_low is (48.69 dB at ss, 1.08 V, 125 C). The buffer's run
        ends SIGNOFF OPEN on these two rows alone.
    * - 26
      - The trim DAC's unit sinks sat on their saturation edge: +0.8 mV at
@@ -937,7 +943,7 @@ says schematic.
        ff with 1.08 V and 125 C. In the buffer (latch_offset, ten draws of
        ``signoff sim``): 1.60 mV, 2.03 mV, 1.46 mV, 2.02 mV and 2.00 mV,
        with a kickback onto out of 12.8 mV to 16.1 mV against 26.2 mV at tt
-       before. The model bench's draws read 3.1 mV to 3.5 mV, which include
+       before. The model bench's draws read 1.4 mV to 2.1 mV, which include
        the OTA's ramp during the decision (section 5).
    * - 28
      - Two test assertions could not fail: a maximum compared with the
@@ -1000,7 +1006,7 @@ in the following table with the run that covers each.
        fault sar_cal_in_search leaves the done term out.
      - Logic bench: 104 cal edges at edges 1 to 13 of a search, 88 ignored
        and 16, raised in the last 2.5 periods, taken once done was high.
-       The planted fault gives 15,028 failures (done up to 17.5 periods).
+       The planted fault gives 23,529 failures (done up to 17.5 periods).
    * - 32
      - A controller may leave load high after a load at release. A cal
        restart clears the reset synchroniser, so the phase register would
@@ -1026,9 +1032,9 @@ in the following table with the run that covers each.
        up, so the restart waits only for the synchroniser, as after reset.
      - recal (one draw, seed 1, every block extracted) at tt, slow, fast
        and at ss and ff with 1.08 V and 125 C: residual after
-       re-calibration 0.056 mV to 0.278 mV, done 14.5 periods after it
+       re-calibration 0.004 mV to 0.172 mV, done 14.5 periods after it
        falls, the same code as a search after reset of the same draw at
-       fast (30, 0.278 mV in both).
+       fast (31, 0.161 mV in both).
    * - 35
      - code_in is not synchronised, so a code that changes while it is
        taken can load a mix of two codes.
@@ -1102,12 +1108,12 @@ repeated with the choppers.
        with the chopped devices taken at 1 MHz (noise bench, 3.5 sigma):
        27.9 uV at ss, 1.08 V, 125 C and 26.5 uV at ff, 1.08 V, 125 C over
        the 6 us windows (``signoff sim review/review.toml noise`` at
-       slow_hot and fast_low_hot), 20.7 uV to 26.5 uV at the locked corners,
+       slow_hot and fast_low_hot), 17.5 uV to 26.5 uV at the locked corners,
        against the 20 uV of the budget. The chopped residual of the nominal
-       part and two draws at each locked corner is at most 43.0 uV (fast,
-       draw 2). The transient carries no device noise, so the noise term is
-       an estimate that no run checks, and the budget's 20 uV is exceeded
-       by up to 8 uV.
+       part and two draws at each locked corner is at most 31.2 uV (fast,
+       nominal part). The transient carries no device noise, so the noise
+       term is an estimate that no run checks, and the budget's 20 uV is
+       exceeded by up to 8 uV.
    * - 40
      - Fine units built as stacks of the coarse finger put up to 1,040
        fingers on vbdac, whose gate line would then settle in about 40 us.
@@ -1142,9 +1148,9 @@ repeated with the choppers.
        far more phase margin than planned: with 96 um switches, sized for
        CH2's 300 Ohm, the follower kept 49.3 deg at slow_cold_bcs_high.
      - high
-     - 24 um PMOS switches: 56.5 deg there. CH2 then reads 0.93 kOhm at the
-       slow corner's trim level, and the 300 Ohm target stands in the
-       pending list.
+     - 24 um switches, 56.5 deg there. CH2 is now four 32 um PMOS of its
+       own block (case 47), 0.70 kOhm at the slow corner's trim level, and
+       the 300 Ohm target stands in the pending list.
      - loopgain at every corner of the sign-off (datasheet, section 4), and
        chopper_block at slow (review/review.toml).
    * - 44
@@ -1168,19 +1174,26 @@ repeated with the choppers.
        node to both of CH2's outputs in one phase.
      - medium
      - None needed in the design. The planted fault ch2_gate_phase drives
-       the NMOS of one switch from the other phase's gate line.
-     - fine_span_cover (chop_offset): the fault takes the ratio from 0.87
-       to 1.24 at fast, where it fails.
+       CH2's b to c switch from the phase 0 gate line.
+     - fine_span_cover (chop_offset): the fault takes the ratio from 0.88
+       to 449 at fast, and above 1 at every corner.
+   * - 47
+     - At ss, 1.08 V, -40 C with bcs passives, run only at 1.32 V, CH2
+       read 0.93 kOhm and the follower 54.3 deg.
+     - high
+     - CH2 as four 32 um PMOS.
+     - phase_margin_cold_low: 55.1 deg. Codes 000000 and 111111 stay
+       pending.
 
 The fine DAC's bit count was held until E had been measured over the draws
 (``make chop-offset``, an operating point in each phase at the reset codes,
 the nominal part and eight draws at tt, slow, fast and the five crossings of
-review/review.toml). The largest abs(E) is 0.767 mV, at fast and at
-fast_hot_wcs, where the fine DAC reaches 1.224 mV from its reset code, so
-1.5·abs(E) takes 0.92 of the reach. At slow E is -0.097 mV to -0.156 mV
-against a reach of 0.770 mV, and at ss and ff with 1.08 V and 125 C it is
-0.369 mV to 0.443 mV and 0.604 mV to 0.683 mV against 1.20 mV and 1.18 mV.
-E moves by at most 0.08 mV between draws, because the mismatch sits in the
+review/review.toml). The largest abs(E) is 0.761 mV, at fast and at
+fast_hot_wcs, where the fine DAC reaches 1.234 mV from its reset code, so
+1.5·abs(E) takes 0.91 of the reach. At slow E is -0.104 mV to -0.153 mV
+against a reach of 0.780 mV, and at ss and ff with 1.08 V and 125 C it is
+0.370 mV to 0.434 mV and 0.608 mV to 0.676 mV against 1.21 mV and 1.19 mV.
+E moves by at most 0.07 mV between draws, because the mismatch sits in the
 pair and the mirror, which the choppers reverse. Six bits with an LSB of
 Iu/16 are kept.
 

@@ -415,10 +415,9 @@ corner, and the crossing corners are those of review/review.toml.
    the switches' capacitance on inn and on the first-stage nodes costs more
    than their resistance saves. loopgain on copies of the core with one
    chopper at a time replaced by shorts (schematic, 24u/8u switches) put
-   4.4 deg on CH1 and 2.5 deg on CH2. The switches are now
-   24u PMOS and 4u NMOS, which gives 56.5 deg there. CH2 then reads
-   0.93 kOhm at 0.6 V at slow, and the 300 Ohm target stands in the pending
-   list.
+   4.4 deg on CH1 and 2.5 deg on CH2. The switches became 24u PMOS and
+   4u NMOS, which gave 56.5 deg there. CH2 then read 0.93 kOhm at 0.6 V at
+   slow, and CH2 was later given its own block (8.11).
 
 8.2 Operating point lost in the chopper's drivers
    The first drivers made a break-before-make from two cross-coupled NOR
@@ -485,4 +484,30 @@ corner, and the crossing corners are those of review/review.toml.
    With the chopped sequence the SAR has 318 cells (40 flops) and needed
    126 % of the old 96.0 um x 94.5 um die. The die is now 121.92 um x
    122.85 um, which routes with no violation.
+
+8.11 Phase margin at 1.08 V with ss devices, -40 C and bcs passives
+   ss devices at -40 C with the fast corner's passives ran only at 1.32 V
+   (slow_cold_bcs_high), the worse supply before the choppers. At 1.08 V the
+   trim nodes sit at 0.60 V, where CH2's 24u PMOS read 0.93 kOhm and its
+   NMOS is off, and the follower gave 54.3 deg at vin 0.7 V (loopgain at
+   slow_cold_bcs_high with vdd 1.08 V, code 100000, phase 0), and 53.7 deg
+   and 53.8 deg at codes 000000 (phase 0) and 111111 (phase 1). The switch to
+   drive makes a pole with the first-stage node: replacing CH2's conducting
+   switches by 0 V sources, every capacitance kept, gave 58.3 deg, 57.7 deg
+   for the switch to drive alone. Wider CMOS switches (36u to 72u) gave
+   54.3 deg to 54.8 deg at 1.08 V and lost up to 2 deg at 1.32 V, because
+   their capacitance on the first-stage node takes back what their
+   resistance gives. Switches to drive of 48u beside 24u to the mirror gave
+   55.4 deg, but then each first-stage node takes more channel charge from
+   the closing switch than it gets from the opening one, always of one sign
+   on the node that drives M6, and the chopped residual at fast rose from
+   27.1 uV to 79.3 uV (chopped, nominal). PMOS of L 0.16 um to 0.2 um, whose
+   abs(VT) is lower near 0.6 V, gave 54.7 deg to 55.1 deg. CH2 is now its own
+   block of four 32u PMOS with no NMOS (ip/chopper_trim.spice), 0.70 kOhm at
+   0.60 V, which gives 55.1 deg at code 100000 and keeps 56.5 deg at
+   1.32 V. The row phase_margin_cold_low holds the case. Still open: 54.4 deg
+   at code 000000 (phase 0) and 54.6 deg at code 111111 (phase 1), where
+   every unit of the coarse DAC sits on the node that is the mirror's diode.
+   The variants were run with loopgain on copies of the core (drawn blocks
+   extracted), which are not kept.
 

@@ -31,7 +31,7 @@ A cal edge with chop high starts the chopped mode (section 12 of the datasheet).
                clk 2 MHz, rst_n, cal, load, chop, code_in[5:0]
 ```
 
-The blocks are listed in the following table. Each is one hand-written SPICE subcircuit in `ip/`, except the trim DAC, whose regular array is typed out by `ip/trimdac_gen.py` beside it. Every analog block of the default mode is drawn by a short klayout.db script in `layout/`, which places the kit's PCells one at a time. The chopper and the fine DAC are simulated from their schematics, with estimated wire loads, until they are drawn.
+The blocks are listed in the following table. Each is one hand-written SPICE subcircuit in `ip/`, except the trim DAC, whose regular array is typed out by `ip/trimdac_gen.py` beside it. Every analog block of the default mode is drawn by a short klayout.db script in `layout/`, which places the kit's PCells one at a time. The two choppers and the fine DAC are simulated from their schematics, with estimated wire loads, until they are drawn.
 
 | Block | Netlist | Layout | Content |
 |---|---|---|---|
@@ -40,7 +40,8 @@ The blocks are listed in the following table. Each is one hand-written SPICE sub
 | trimdac | ip/trimdac.spice | layout/trimdac.py | 63 unit sinks and a half unit, a cascode finger per unit, steering switches |
 | tgate | ip/tgate.spice | layout/tgate.py | CMOS transmission gate with its own enable inverters (four instances) |
 | latch | ip/latch.spice | layout/latch.py | StrongARM comparator with an SR output latch |
-| chopper | ip/chopper.spice | | Four CMOS pass pairs with their own drivers, used as CH1 and CH2 (not drawn yet) |
+| chopper | ip/chopper.spice | | Four CMOS pass pairs with their own drivers, used as CH1 (not drawn yet) |
+| chopper_trim | ip/chopper_trim.spice | | Four PMOS switches with their own drivers, used as CH2 (not drawn yet) |
 | finedac | ip/finedac.spice | | 4·Iu from four unit fingers divided by an M-2M ladder, six steered bits and a half cell (not drawn yet) |
 | sar | rtl/sar.sv | | Reset and request synchronisers, integrate and decide sequence, done, code load and readback, range, chopped sequence and phase |
 | core | ip/core.spice | | Top-level wiring, included by the benches |
@@ -65,32 +66,33 @@ The following table gives the figures of the last `make signoff`, the run that C
 
 | Row | Limit | Result | Corner | Netlist | State |
 |---|---|---|---|---|---|
-| Residual offset, 4 draws at tt | <= 1.0 mV | 0.239 mV (0.254) | tt | extracted | met |
+| Residual offset, 4 draws at tt | <= 1.0 mV | 0.247 mV (0.254) | tt | extracted | met |
 | Residual offset, nominal devices | <= 1.0 mV | 0.203 mV (0.180) | slow | extracted | met |
-| Residual offset, 8 draws at tt, slow, fast | <= 1.0 mV | 0.261 mV (0.278) | fast | extracted | met |
+| Residual offset, 8 draws at tt, slow, fast | <= 1.0 mV | 0.274 mV (0.278) | fast | extracted | met |
 | Done after reset release | <= 16 cycles | 14.0 cycles (14.0) | all | extracted | met |
-| Follower phase margin, Tian, 2 pF, vin 0.7 V to 0.9 V | >= 55 deg | 56.5 deg (63.9), 62.2 deg at the locked corners (66.0), fast | slow_cold_bcs_high | extracted | met |
+| Follower phase margin, Tian, 2 pF, vin 0.7 V to 0.9 V | >= 55 deg | 56.5 deg (63.9), 62.1 deg at the locked corners (66.0), fast | slow_cold_bcs_high | extracted | met |
+| Follower phase margin at 1.08 V, -40 C, ss devices, bcs passives | >= 55 deg | 55.1 deg (not in that run) | slow_cold_bcs_high at 1.08 V | extracted | met |
 | Open-loop DC gain, vin 0.7 V to 0.9 V | >= 60 dB | 53.2 dB (53.2) | slow, vin 0.9 V | extracted | missed, out of reach |
 | Open-loop DC gain at 1.08 V, 125 C | >= 60 dB | 48.7 dB (48.7) | ss, vin 0.9 V | extracted | missed, out of reach |
 | Unity-gain frequency, 2 pF | >= 20 MHz | 28.4 MHz (28.7), 32.3 MHz at the locked corners (32.8), fast | fast_hot_wcs | extracted | met |
-| Unity-gain frequency at 1.08 V, 125 C | >= 20 MHz | 25.1 MHz (25.6) | ss | extracted | met |
-| 0.1 % settling, 0.7 V to 0.9 V and back | <= 200 ns | 33.1 ns (33.3) | fast | extracted | met |
+| Unity-gain frequency at 1.08 V, 125 C | >= 20 MHz | 25.2 MHz (25.6) | ss | extracted | met |
+| 0.1 % settling, 0.7 V to 0.9 V and back | <= 200 ns | 33.2 ns (33.3) | fast | extracted | met |
 | Supply current, reference included | <= 300 uA | 288.6 uA (282.6) | tt | extracted | met |
 | Input noise at 100 kHz, .noise estimate (stretch) | <= 25 nV/rtHz | 44.3 nV/rtHz (44.0) | fast | extracted | missed |
 | Calibration yield, 10,000 parts | >= 99.9 % | 100 % (100 %) | slow | model, block runs extracted | met |
-| Model against transistors, final code, 8 draws | <= 1 LSB | 0 LSB, 29 of 29 runs equal (1 LSB) | tt, slow, fast | model and extracted | met |
+| Model against transistors, final code, 8 draws | <= 1 LSB | 1 LSB, 27 of 29 runs equal (1 LSB) | tt, slow, fast | model and extracted | met |
 | Offset drift, 27 C to 125 C after a trim at 27 C (stretch) | <= 1.5 mV | 1.53 mV (1.79), 99.9 % point of 10,000 parts | tt | model, block runs extracted | missed |
-| Residual after re-calibration, one draw trimmed at 27 C | <= 1.0 mV | 0.169 mV (0.278) | fast | extracted | met |
-| Residual after re-calibration at 1.08 V, 125 C | <= 1.0 mV | 0.160 mV (0.217) | ss | extracted | met |
-| Drift from 27 C with the code of 27 C loaded, same draws (stretch) | <= 1.5 mV | 0.288 mV (0.406) | ss, 1.08 V, 125 C | extracted | met |
+| Residual after re-calibration, one draw trimmed at 27 C | <= 1.0 mV | 0.165 mV (0.278) | tt | extracted | met |
+| Residual after re-calibration at 1.08 V, 125 C | <= 1.0 mV | 0.172 mV (0.217) | ss | extracted | met |
+| Drift from 27 C with the code of 27 C loaded, same draws (stretch) | <= 1.5 mV | 0.289 mV (0.406) | ss, 1.08 V, 125 C | extracted | met |
 | range with 40 mV of input offset either way | high | high, codes 63 and 0 | tt | extracted | met |
 | range after calibration within the span, 8 draws | low | low | tt | extracted | met |
-| Chopped residual, nominal devices | <= 100 uV | 27.1 uV | fast | extracted and schematic | met |
-| Chopped residual, 2 draws at slow | <= 100 uV | 10.0 uV | slow | extracted and schematic | met |
-| Chopping ripple, nominal and 2 draws at slow | <= 1.0 mV | 0.239 mV | fast | extracted and schematic | met |
-| Settling to 0.1 mV after a chop edge, nominal and 2 draws at slow | <= 200 ns | 35.5 ns | fast | extracted and schematic | met |
+| Chopped residual, nominal devices | <= 100 uV | 31.2 uV | fast | extracted and schematic | met |
+| Chopped residual, 2 draws at slow | <= 100 uV | 12.4 uV | slow | extracted and schematic | met |
+| Chopping ripple, nominal and 2 draws at slow | <= 1.0 mV | 0.246 mV | fast | extracted and schematic | met |
+| Settling to 0.1 mV after a chop edge, nominal and 2 draws at slow | <= 200 ns | 34.2 ns | fast | extracted and schematic | met |
 | Done after a cal edge with chop high, nominal and 2 draws at slow | <= 84 cycles | 83.0 cycles | all | extracted and schematic | met |
-| Fine span against 1.5 times E, nominal and 8 draws | <= 1 | 0.92 | fast, draw 1 | extracted and schematic | met |
+| Fine span against 1.5 times E, nominal and 8 draws | <= 1 | 0.91 | fast, draw 6 | extracted and schematic | met |
 | Input noise at 100 kHz, chopped, .noise estimate (stretch) | <= 25 nV/rtHz | 26.2 nV/rtHz | fast | extracted | missed |
 | SAR logic bench, failures | 0 | 0 | | RTL, Verilator | met |
 | Done after a cal edge with chop high, logic bench | <= 84 cycles | 83.5 cycles | | RTL, Verilator | met |
@@ -126,9 +128,9 @@ The trim step is 2·Iu/gm1, and Iu is mirrored from the temperature-flat referen
 |---|---|---|
 | tt | 0.507 mV | -16.2 mV to +15.7 mV |
 | slow | 0.429 mV | -13.7 mV to +13.3 mV |
-| fast | 0.640 mV | -20.5 mV to +19.8 mV |
+| fast | 0.640 mV | -20.5 mV to +19.9 mV |
 | ss, 1.08 V, 125 C | 0.639 mV | -20.4 mV to +19.8 mV |
-| ff, 1.08 V, 125 C | 0.622 mV | -19.9 mV to +19.2 mV |
+| ff, 1.08 V, 125 C | 0.622 mV | -19.9 mV to +19.3 mV |
 
 ## 4. Use
 
