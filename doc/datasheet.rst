@@ -263,17 +263,17 @@ cover.
      - <= 100 uV
      - 31.2 uV
      - fast
-     - chopped, extracted and schematic
+     - chopped, extracted and schematic, phase on an ideal 1 ns ramp
    * - Chopping ripple
      - <= 1.0 mV
      - 0.246 mV
      - fast
-     - chopped, extracted and schematic
+     - chopped, extracted and schematic, phase on an ideal 1 ns ramp
    * - Settling after a chop edge to 0.1 mV
      - <= 200 ns
      - 34.2 ns
      - fast
-     - chopped, extracted and schematic
+     - chopped, extracted and schematic, phase on an ideal 1 ns ramp
    * - Done after a cal edge with chop high
      - <= 84 periods
      - 83.0 periods
@@ -1088,7 +1088,10 @@ last three periods. The results are given in the following table: the
 nominal part at each corner and two draws at slow from the sign-off run, and
 two draws at tt and fast from ``make chopped-draws``.
 The OTA, trim DAC, latch, switches and bias are extracted, and the choppers
-and the fine DAC are schematics with their wire loads.
+and the fine DAC are schematics with their wire loads. The figures are taken
+with phase driven by an ideal 1 ns ramp. The average depends on the edge at
+phase, because most of it is the charge left at each chop edge, and the
+SAR's output cell makes that edge sharper.
 
 .. list-table::
    :header-rows: 1

@@ -1069,7 +1069,7 @@ one reviewer with the specification, the plan and the built project, who
 worked the cases by hand and in short scripts. Its five faults, numbered 21
 to 25 in section 5 of that review, are cases 38 to 42 below, and the plan
 carried their fixes before design. Cases 43 to 46 were found while the mode
-was built. Every run named here simulates the OTA, trim DAC, latch,
+was built, and cases 47 and 48 after it. Every run named here simulates the OTA, trim DAC, latch,
 switches and bias from their extracted layouts and the choppers and the fine
 DAC as schematics, unless it says otherwise. With both choppers in phase 0
 the default mode was run at every corner of the sign-off, its two added
@@ -1184,6 +1184,12 @@ repeated with the choppers.
      - CH2 as four 32 um PMOS.
      - phase_margin_cold_low: 55.1 deg. Codes 000000 and 111111 stay
        pending.
+   * - 48
+     - The chopped figures were given without saying that phase comes from
+       an ideal 1 ns ramp, on whose edge the chopped average depends.
+     - low
+     - The condition stands beside the chopped figures.
+     - Datasheet, sections 4 and 12.3.
 
 The fine DAC's bit count was held until E had been measured over the draws
 (``make chop-offset``, an operating point in each phase at the reset codes,

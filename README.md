@@ -62,7 +62,7 @@ The main figures of the OTA at typical are given in the following table (operati
 
 ## 2. Results
 
-The following table gives the figures of the last `make signoff`, the run that CI makes. The buffer's benches simulate the five drawn blocks from their extracted layouts (capacitance only) and the two choppers and the fine DAC from their schematics with estimated wire loads, joined by the route loads of `ip/core.spice`. signoff names this netlist "schematic" in its table, and "configured" in its values. The worst value over the corners is given, with the corner, and the value before the choppers and the fine DAC were added (the sign-off run of the modes) in parentheses. The locked corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 125 C, passives bcs). Two crossings are added as corners, slow_cold_bcs_high (ss, 1.32 V, -40 C, passives bcs) and fast_hot_wcs (ff, 1.32 V, 125 C, passives wcs), and the rows named for 1.08 V and 125 C are run there with ss and ff devices. The re-calibration rows take one mismatch draw a corner (seed 1), which the recal bench calibrates at 27 C and again at the corner. The chopped rows are the project's own, for the chopped mode; their draws at tt and fast run outside CI (`make chopped-draws`).
+The following table gives the figures of the last `make signoff`, the run that CI makes. The buffer's benches simulate the five drawn blocks from their extracted layouts (capacitance only) and the two choppers and the fine DAC from their schematics with estimated wire loads, joined by the route loads of `ip/core.spice`. signoff names this netlist "schematic" in its table, and "configured" in its values. The worst value over the corners is given, with the corner, and the value before the choppers and the fine DAC were added (the sign-off run of the modes) in parentheses. The locked corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 125 C, passives bcs). Two crossings are added as corners, slow_cold_bcs_high (ss, 1.32 V, -40 C, passives bcs) and fast_hot_wcs (ff, 1.32 V, 125 C, passives wcs), and the rows named for 1.08 V and 125 C are run there with ss and ff devices. The re-calibration rows take one mismatch draw a corner (seed 1), which the recal bench calibrates at 27 C and again at the corner. The chopped rows are the project's own, for the chopped mode; their draws at tt and fast run outside CI (`make chopped-draws`). They are taken with phase driven by an ideal 1 ns ramp, and the chopped average depends on the edge at phase, which the SAR's output cell makes sharper.
 
 | Row | Limit | Result | Corner | Netlist | State |
 |---|---|---|---|---|---|
